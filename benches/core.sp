@@ -1,0 +1,34 @@
+HAIRO core: input stage bandwidth, photodiode current to v(outa, outr), in the closed receiver chain
+.include cells/bias.sp
+.include cells/postamp.sp
+.include cells/obuf.sp
+.include cells/dcoc.sp
+
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* photodiode
+ipd 0 pd dc 0 ac 1
+cpd pd 0 100f
+rpd pd in 20
+
+* receiver chain as in hairo_rx
+* The cell under test is placed here rather than through hairo_fe, because the extracted netlist replaces only an
+* instance written in the deck itself.
+xbias iref ib_core ib_dcoc ib_pa ib_buf vdd 0 bias
+xcore in inr outa outr ib_core vdd 0 tia_core
+xpostamp outa outr amp_p amp_n ib_pa vdd 0 postamp
+xbuffer amp_p amp_n outp outn ib_buf vdd 0 obuf
+xdcoc outp outn in inr ctl ctl ib_dcoc vdd 0 dcoc
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outa) v(outr)
+ac dec 50 10meg 50g
+let zt = abs(v(outa) - v(outr))
+wrdata core.dat zt
+.endc
+.end

@@ -52,6 +52,22 @@ against its crossover.
 The whole `signoff run` took 53 s of wall time on 8 cores (6.5 minutes of CPU). One eye run takes about 8 s of CPU
 at tt, timed on `signoff sim signoff/hairo.toml eye --corner tt --samples 0`.
 
+### Drawn core
+
+The drawn core has its own configuration, `signoff/tia_core.toml` (kind `analog`), with one row on the core alone
+(`core_bw`, at least 3 GHz from the photodiode current to v(outa) - v(outr)). Its `core` bench places `tia_core` in
+the receiver's own chain, so the cancellation sinks set its operating point and the post-amplifier loads it. The
+layout is not drawn yet, so the figures below are from `signoff sim signoff/tia_core.toml core --corner CORNER
+--schematic`, one corner at a time.
+
+| corner | bandwidth | transimpedance at 100 MHz | peaking | source |
+|---|---|---|---|---|
+| tt | 5.13 GHz | 52.3 dBOhm | 0.18 dB | schematic |
+| ss_cold | 5.11 GHz | 53.2 dBOhm | 0.35 dB | schematic |
+| ss_hot | 4.61 GHz | 53.2 dBOhm | 0.17 dB | schematic |
+| ff_cold | 5.52 GHz | 53.3 dBOhm | 0.37 dB | schematic |
+| ff_hot | 5.25 GHz | 51.4 dBOhm | 0.10 dB | schematic |
+
 ## Tools
 
 | tool | use |
@@ -82,12 +98,12 @@ are done. `.ci/run` installs what the project needs and calls `make check`.
 | folder | contents |
 |---|---|
 | `cells/` | one block a file: `tia_core`, `dcoc`, `postamp`, `obuf`, `bias`; `hairo_rx.sp` holds `hairo_fe` and `hairo_rx` |
-| `benches/` | ngspice decks: `ac`, `noise`, `eye`, `loop`, `offset`, `power`, `step`, `op` |
+| `benches/` | ngspice decks: `ac`, `noise`, `eye`, `loop`, `offset`, `power`, `step`, `op`, and `core` for the drawn core |
 | `hairo/` | measurements used as the benches' post scripts, and the PRBS7 writer |
 | `tests/` | pytest cases; `tests/cases` holds hand-written broken inputs, `tests/faults` the planted faults |
 | `design/` | design-time decks, the corner and crossing headers and the runner behind `make design` |
 | `doc/` | the design review, one note per design failure met, and the recorded design-time runs |
-| `signoff/` | the configuration, the copied lock and the pending list |
+| `signoff/` | the configurations of the receiver and of the drawn core, the copied locks and the pending list |
 
 ## Ports of `hairo_rx`
 
