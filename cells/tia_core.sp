@@ -2,27 +2,21 @@
 
 * common-gate input and load
 xm1 out y in vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; vgs under 0.7 V at ss_cold, small drain cap
-xro vdd out vss rppd w=4u l=6.818u ; 460 ohm sets zt, 0.17 V drop
+xro vdd out vss rppd w=4u l=6.82u ; 460 ohm sets zt, 0.17 V drop
 
 * level shifter
 xm2 x vb2 in vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; m1 fingers, 4/14 of the tail
-xrx vdd x vss rppd w=1u l=9.402u ; 2.5 kohm, 0.34 V drop at 135 uA
+xrx vdd x vss rppd w=1u l=9.4u ; 2.5 kohm, 0.34 V drop at 135 uA
 
 * booster
 xcc g3 x cap_cmim w=10u l=10u ; 150 fF passes 0.95 of the x swing
 xrb g3 vb3 vss rhigh w=0.5u l=33.2u b=9 ; 1 Mohm, coupling corner near 1 MHz
-xm3 y g3 vss vss sg13_lv_nmos w=9u l=0.13u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; nine vb3 diode fingers, 150 uA
-xry vdd y vss rppd w=2u l=4.892u ; 669 ohm, 0.1 V drop
+xm3 y g3 vss vss sg13_lv_nmos w=10u l=0.13u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u ; ten vb3 diode fingers, even for the common-centroid halves
+xry vdd y vss rppd w=2u l=4.375u ; 602 ohm, one tenth of the vb2 replica resistor
 
 * sink
 xm4 in vb4 s4 vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u ; 24 ib diode fingers, 445 uA
-xr4 s4 vss vss rppd w=4u l=3.906u ; 271 ohm, 0.12 V degeneration
-
-* wire estimate
-cw_in in vss 5f
-cw_out out vss 3f
-cw_x x vss 2f
-cw_y y vss 4f
+xr4 s4 vss vss rppd w=4u l=3.905u ; 271 ohm, 0.12 V degeneration
 
 .ends tia_stage
 
@@ -36,9 +30,9 @@ xcpd inr vss cap_cmim w=8.165u l=8.165u ; 100 fF
 
 * ib diode and transfer leg
 xmb ib ib sb vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; one m4 finger at 20 uA
-xrmb sb vss vss rppd w=1u l=24.88u ; 24 times the m4 degeneration
+xrmb sb vss vss rppd w=1u l=5.27u b=3 ; 24 times the m4 degeneration, folded in four stripes
 xmt pg ib st vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; ib diode copy, 20 uA
-xrmt st vss vss rppd w=1u l=24.88u ; ib diode copy
+xrmt st vss vss rppd w=1u l=5.27u b=3 ; ib diode copy
 xp1 pg pg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u ; eight unit fingers at 20 uA
 xp2 vb3 pg vdd vdd sg13_lv_pmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u ; five unit fingers, 12.5 uA
 
@@ -48,7 +42,7 @@ xd3 vb3 vb3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * vb2 replica
 * The replica device copies one m3 finger at the same drain voltage, so vb2 tracks y without a second current source.
 xmr vb2 vb3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one m3 finger
-xrr vdd vb2 vss rppd w=1u l=23.03u ; nine times r_y, same drop as y
+xrr vdd vb2 vss rppd w=1u l=4.805u b=3 ; ten times r_y, same drop as y
 xcvb vb2 vss cap_cmim w=18.26u l=18.26u ; 500 fF ac ground above 50 MHz
 
 .ends tia_core
