@@ -110,25 +110,42 @@ class Channel:
     def nets(self):
         return set(self.below) | set(self.above) | set(self.spans)
 
-    def allocate(self):
-        lower = sorted(net for net in self.spans if net in self.below and net not in self.above)
-        shared = sorted(net for net in self.spans if net in self.below and net in self.above)
-        upper = sorted(net for net in self.spans if net not in self.below)
-        levels = []
-        for group in (lower, shared, upper):
-            start = len(levels)
+    def allocate(self, quiet=()):
+        """Place the tracks: the quiet nets nearest their pins, then the rest, shared nets in the middle."""
+        lower = [net for net in self.spans if net in self.below and net not in self.above]
+        shared = [net for net in self.spans if net in self.below and net in self.above]
+        upper = [net for net in self.spans if net not in self.below]
+        bands = [[net for net in lower if net in quiet], [net for net in lower if net not in quiet],
+                 [net for net in shared if net not in quiet], [net for net in shared if net in quiet],
+                 [net for net in upper if net not in quiet], [net for net in upper if net in quiet]]
+        total = 0
+        previous = None
+        for index, group in enumerate(bands):
+            if not group:
+                continue
+            # a blank level between the main stage's tracks and any other keeps their coupling low
+            if previous is not None and (index in (0, 3, 5)) != (previous in (0, 3, 5)):
+                total += 1
+            previous = index
+            levels = []
+            placed = {}
             for net in sorted(group, key=lambda name: self.spans[name][0]):
                 low, high = self.spans[net]
-                for level in range(start, len(levels)):
+                for level, occupants in enumerate(levels):
                     if all(low - TRACK_END > other_high + TRACK_END + TRACK_SPACE
                            or high + TRACK_END < other_low - TRACK_END - TRACK_SPACE
-                           for other_low, other_high in levels[level]):
-                        levels[level].append((low, high))
-                        self.tracks[net] = level
+                           for other_low, other_high in occupants):
+                        occupants.append((low, high))
+                        placed[net] = level
                         break
                 else:
                     levels.append([(low, high)])
-                    self.tracks[net] = len(levels) - 1
+                    placed[net] = len(levels) - 1
+            # upper bands fill from the top, so their first tracks lie nearest the row above
+            for net, level in placed.items():
+                self.tracks[net] = total + (len(levels) - 1 - level if index >= 4 else level)
+            total += len(levels)
+        levels = [None] * total
         self.levels = max(len(levels), 1)
         self.height = 0.45 + TRACK_PITCH * (self.levels - 1) + 0.45
 
@@ -150,7 +167,14 @@ class Channel:
                     drawing.box("Metal1", x - width / 2, start, x + width / 2, end)
                     metal.append((net, x - width / 2, min(start, end), x + width / 2, max(start, end)))
                     placed = vias.setdefault(net, [])
-                    if all(abs(x - other) > 0.45 for other in placed):
+                    near = [other for other in placed if abs(x - other) <= 0.45]
+                    if near:
+                        # a via already sits here: bridge to it in Metal1 rather than stack a second one
+                        drawing.box("Metal1", min(x - width / 2, near[0] - 0.145), y - 0.105,
+                                    max(x + width / 2, near[0] + 0.145), y + 0.105)
+                        metal.append((net, min(x - width / 2, near[0] - 0.145), y - 0.105,
+                                      max(x + width / 2, near[0] + 0.145), y + 0.105))
+                    else:
                         placed.append(x)
                         drawing.via("Metal1", "Metal2", x, y)
                         metal.append((net, x - 0.145, y - 0.105, x + 0.145, y + 0.105))
@@ -346,13 +370,12 @@ def build():
 
     # rows, top to bottom
     pmos_row = Row([Unit("pmos", 5, 1.0, 0.5, "vb3", "pg", "vdd"), Unit("pmos", 8, 1.0, 0.5, "pg", "pg", "vdd")])
-    loads = [(2.0, 6.82, "out"), (0.5, 9.4, "x"), (1.0, 4.375, "y")]
+    loads = [(1.0, 4.375, "y"), (2.0, 6.82, "out"), (0.5, 9.4, "x")]
     dummy_loads = [Resistor("rppd", width, length, (net + "r", "vdd")) for width, length, net in loads]
     main_loads = [Resistor("rppd", width, length, ("outa" if net == "out" else net, "vdd"))
-                  for width, length, net in reversed(loads)]
+                  for width, length, net in loads]
     half_loads = dummy_loads + main_loads
-    replica = Resistor("rppd", 1.0, 4.805, ("vdd", "vb2"), bends=3, rotation=180)
-    load_row = ResistorRow(drawing, [replica] + half_loads + list(reversed(half_loads)), centred=1)
+    load_row = ResistorRow(drawing, half_loads + list(reversed(half_loads)))
     m2_row = Row(stage_pair(4, 2.0, ("x", "vb2", "in"), ("xr", "vb2", "inr")))
     m1_row = Row(stage_pair(10, 2.0, ("outa", "y", "in"), ("outr", "yr", "inr")))
     m3_row = Row([nmos(1, 1.0, "vb3", "vb3", "vss")]
@@ -371,44 +394,51 @@ def build():
         row.connect(channels[index + 1], channels[index])
     half = max(max(abs(row.span[0]), abs(row.span[1])) for row in rows)
 
+    # vb2 replica resistor beside the pmos row, its heads down in ch1
+    replica = ResistorRow(drawing, [Resistor("rppd", 1.0, 4.805, ("vdd", "vb2"), bends=3)], align="bottom",
+                          shift=pmos_row.span[0] - 1.7 - 2.47)
+    replica.connect(ch1, None)
+
     # substrate ties beside the array, reached by the vss tracks
     tie = half + 0.7
     for channel in (ch4, ch6, ch7):
         channel.reach("vss", -tie - 0.5)
         channel.reach("vss", tie + 0.5)
 
-    # columns: the main stage's in the middle, the others on the right
-    right = [tie + 1.9 + 0.8 * k for k in range(8)]
+    # columns: the main stage's in the middle, bias on the left, the dummy's on the right
+    left = [-(tie + 1.9 + 0.8 * k) for k in range(4)]
+    right = [tie + 1.9 + 0.8 * k for k in range(4)]
     columns = [
-        Column("in", 0.0, [ch2, ch3, ch6]),
-        Column("outa", -1.2, [ch2, ch3]),
-        Column("y", 1.2, [ch2, ch4]),
+        Column("in", 2.4, [ch2, ch3, ch6]),
+        Column("outa", -2.4, [ch2, ch3]),
+        Column("y", 0.0, [ch2, ch4]),
+        Column("vdd", left[0], [ch0, ch1]),
+        Column("vb2", left[1], [ch1, ch3, ch4], low=-1.5),
+        Column("pg", left[2], [ch0, ch1, ch6]),
+        Column("ib", left[3], [ch5, ch6]),
         Column("inr", right[0], [ch2, ch3, ch6], low=-1.5),
         Column("outr", right[1], [ch2, ch3]),
         Column("yr", right[2], [ch2, ch4]),
-        Column("vdd", right[3], [ch0, ch1]),
-        Column("vb2", right[4], [ch1, ch3, ch4], low=-0.5),
-        Column("vb3", right[5], [ch0, ch4, ch5]),
-        Column("pg", right[6], [ch0, ch1, ch6]),
-        Column("ib", right[7], [ch5, ch6]),
+        Column("vb3", right[3], [ch0, ch4, ch5]),
     ]
 
-    # coupling capacitors beside the array, bias resistors outside them, main on the left and dummy on the right
-    main_mim = -(tie + 1.0 + 2.0)
-    dummy_mim = right[-1] + 2.6
-    coupling = {"main": (main_mim - 10.0, "x", "g3"), "dummy": (dummy_mim, "xr", "g3r")}
-    ch2.reach("x", main_mim + 0.95)
-    ch2.reach("xr", dummy_mim - 0.95)
-    ch5.reach("g3", main_mim - 5.0)
-    ch5.reach("g3r", dummy_mim + 5.0)
+    # coupling capacitors beside the level shifters, bias resistors outside the columns
+    clearance = max(m1_row.width, m2_row.width) / 2 + 1.5
+    coupling = {"main": (-clearance - 10.0, "x", "g3", -1), "dummy": (clearance, "xr", "g3r", 1)}
+    for name, (mim_left, bottom_net, top_net, side) in coupling.items():
+        inner = mim_left + 10.0 if side < 0 else mim_left
+        ch2.reach(bottom_net, inner - side * 0.95)
+        ch5.reach(top_net, mim_left + 5.0)
     bias_rows = []
-    for shift, nets in ((main_mim - 10.0 - 2.6 - 3.41, ("g3", "vb3")), (dummy_mim + 10.0 + 2.6 + 3.41, ("vb3", "g3r"))):
+    outside = tie + 1.9 + 0.8 * 3 + 1.5 + 3.41
+    for shift, nets in ((-outside, ("vb3", "g3")), (outside, ("g3r", "vb3"))):
         row = ResistorRow(drawing, [Resistor("rhigh", 0.5, 33.2, nets, bends=9)], align="bottom", shift=shift)
         row.connect(ch5, None)
         bias_rows.append(row)
 
+    quiet = {"x", "y", "outa", "in", "g3", "s4"}
     for channel in channels:
-        channel.allocate()
+        channel.allocate(quiet)
 
     # stack from the bottom
     stack = [ch0, pmos_row, ch1, load_row, ch2, m2_row, ch3, m1_row, ch4, m3_row, ch5, m4_row, ch6, tail_row, ch7]
@@ -419,9 +449,10 @@ def build():
     top = y
     for row in bias_rows:
         row.bottom = ch5.bottom + ch5.height + 0.8
+    replica.bottom = ch1.bottom + ch1.height + 0.3
 
     # draw the array
-    for row in rows + bias_rows:
+    for row in rows + bias_rows + [replica]:
         row.draw(drawing)
     for channel in channels:
         channel.draw(drawing)
@@ -445,54 +476,43 @@ def build():
         for channel in (ch4, ch6, ch7):
             drawing.via("Metal1", "Metal2", x + 0.5, channel.track_y("vss"))
 
-    # coupling capacitors: bottom plate to x, top plate to g3, each reached through a Metal3 stub off the channel
-    for name, (left, bottom_net, top_net) in coupling.items():
-        direction = 1 if name == "main" else -1
-        inner = left + 10.0 if name == "main" else left
+    # coupling capacitors: bottom plate to x, top plate down to g3
+    for name, (mim_left, bottom_net, top_net, side) in coupling.items():
+        inner = mim_left + 10.0 if side < 0 else mim_left
+        mim_top = ch2.bottom + ch2.height - 0.8
+        drawing.pcell("cmim", {"w": "10u", "l": "10u"}, mim_left, mim_top - 10.0)
         y_bottom = ch2.track_y(bottom_net)
-        mim_bottom = y_bottom - 5.0
-        drawing.pcell("cmim", {"w": "10u", "l": "10u"}, left, mim_bottom)
-        tab = inner + direction * 0.95
-        drawing.box("Metal5", inner, y_bottom - 0.6, inner + direction * 1.5, y_bottom + 0.6)
+        tab = inner - side * 0.95
+        drawing.box("Metal5", inner, y_bottom - 0.6, inner - side * 1.5, y_bottom + 0.6)
         drawing.via("Metal2", "Metal3", tab, y_bottom)
         drawing.via("Metal3", "Metal5", tab, y_bottom, 2, 2)
 
-        centre = left + 5.0
+        centre = mim_left + 5.0
         y_top = ch5.track_y(top_net)
-        drop = ch5.bottom - 1.2
+        landing = ch5.bottom + ch5.height + 1.0
         drawing.via("Metal2", "Metal3", centre, y_top)
-        drawing.box("Metal3", centre - 0.15, drop, centre + 0.15, y_top + 0.15)
-        drawing.via("Metal3", "TopMetal1", centre, drop, 2, 2)
-        drawing.box("TopMetal1", centre - 0.82, drop, centre + 0.82, mim_bottom + 1.0)
+        drawing.box("Metal3", centre - 0.15, y_top - 0.15, centre + 0.15, landing)
+        drawing.via("Metal3", "TopMetal1", centre, landing, 2, 2)
+        drawing.box("TopMetal1", centre - 0.82, landing, centre + 0.82, mim_top - 9.0)
 
-    # photodiode copy at inr and the vb2 reservoir, below the array, bottom plates to vss
+    # photodiode copy at inr and the vb2 reservoir, below their columns, bottom plates to vss
     mim_top = -3.5
-    inr_x, vb2_x = right[0], right[4]
-    photodiode = inr_x - 8.165 / 2
-    reservoir = -16.0
-    drawing.pcell("cmim", {"w": "8.165u", "l": "8.165u"}, photodiode, mim_top - 8.165)
-    drawing.pcell("cmim", {"w": "18.26u", "l": "18.26u"}, reservoir, mim_top - 18.26)
+    inr_x, vb2_x = right[0], left[1]
     vss_y = ch7.track_y("vss")
-    for x in (reservoir + 6.0, photodiode + 2.0):
-        drawing.box("Metal5", x - 0.5, mim_top, x + 0.5, vss_y + 0.35)
-        drawing.via("Metal2", "Metal5", x, vss_y, 2, 2)
-
-    drawing.via("Metal3", "TopMetal1", inr_x, -1.5, 2, 2)
-    drawing.box("TopMetal1", inr_x - 0.82, mim_top - 1.0, inr_x + 0.82, -1.5)
-
-    drawing.via("Metal3", "Metal4", vb2_x, -0.5)
-    drawing.box("Metal4", 4.0, -0.65, vb2_x + 0.15, -0.35)
-    drawing.via("Metal4", "TopMetal1", 4.0, -0.5, 2, 2)
-    drawing.box("TopMetal1", 0.0, -1.32, 4.82, 0.32)
-    drawing.box("TopMetal1", 0.0, mim_top - 1.0, 1.64, 0.32)
+    for x, width, tab in ((inr_x, 8.165, -2.5), (vb2_x, 18.26, 6.0)):
+        drawing.pcell("cmim", {"w": size(width), "l": size(width)}, x - width / 2, mim_top - width)
+        drawing.box("Metal5", x + tab - 0.5, mim_top, x + tab + 0.5, vss_y + 0.35)
+        drawing.via("Metal2", "Metal5", x + tab, vss_y, 2, 2)
+        drawing.via("Metal3", "TopMetal1", x, -1.5, 2, 2)
+        drawing.box("TopMetal1", x - 0.82, mim_top - 1.0, x + 0.82, -1.5)
 
     # ports
-    for net, layer, x, y in (("in", "Metal3", 0.0, ch3.track_y("in")),
-                             ("outa", "Metal3", -1.2, ch3.track_y("outa")),
+    for net, layer, x, y in (("in", "Metal3", 2.4, ch3.track_y("in")),
+                             ("outa", "Metal3", -2.4, ch3.track_y("outa")),
                              ("inr", "Metal3", inr_x, ch3.track_y("inr")),
                              ("outr", "Metal3", right[1], ch3.track_y("outr")),
-                             ("vdd", "Metal3", right[3], ch1.track_y("vdd")),
-                             ("ib", "Metal3", right[7], ch6.track_y("ib")),
+                             ("vdd", "Metal3", left[0], ch1.track_y("vdd")),
+                             ("ib", "Metal3", left[3], ch6.track_y("ib")),
                              ("vss", "Metal2", 0.0, vss_y)):
         drawing.label(layer, net, x, y)
 
@@ -502,8 +522,8 @@ def build():
     x1, y1 = snap(outline.right + 2.0), snap(outline.top + 2.0)
     drawing.pcell("ptap1", {"w": size(x1 - x0), "l": "1u"}, x0, y0)
     drawing.pcell("ptap1", {"w": size(x1 - x0), "l": "1u"}, x0, y1 - 1.0)
-    drawing.pcell("ptap1", {"w": "1u", "l": size(y1 - y0 - 2.0)}, x0, y0 + 1.0)
-    drawing.pcell("ptap1", {"w": "1u", "l": size(y1 - y0 - 2.0)}, x1 - 1.0, y0 + 1.0)
+    drawing.pcell("ptap1", {"w": "1u", "l": size(y1 - y0 - 3.0)}, x0, y0 + 1.5)
+    drawing.pcell("ptap1", {"w": "1u", "l": size(y1 - y0 - 3.0)}, x1 - 1.0, y0 + 1.5)
     for box in ((x0, y0, x1, y0 + 1.0), (x0, y1 - 1.0, x1, y1), (x0, y0, x0 + 1.0, y1), (x1 - 1.0, y0, x1, y1)):
         drawing.box("Metal1", *box)
     drawing.box("Metal2", x0 + 0.2, vss_y - 0.15, x1 - 0.2, vss_y + 0.15)
