@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan of the receiver was reviewed before design by reading it against the specification and working concrete
-cases through it. A second reading added the last two rows. Each finding below has the test or run that now covers it;
-"CI" means a row of ``signoff/hairo.toml`` that ``signoff run`` judges at every corner, and ``make design`` or
-``make crossings`` means a design-time run whose output is kept in ``doc/runs``. Every figure in the table is from
-the schematic, and comes from the run named beside it.
+cases through it. Later readings added the rows from 11 on, the last three for the drawn core. Each finding below has
+the test or run that now covers it; "CI" means a row of ``signoff/hairo.toml`` or ``signoff/hairo_op.toml`` that
+``signoff run`` judges at every corner, and ``make design`` or ``make crossings`` means a design-time run whose
+output is kept in ``doc/runs``. Every figure in the table is from the schematic, and comes from the run named beside
+it.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +98,26 @@ the schematic, and comes from the run named beside it.
      - Each PMOS carries a 20 uA mirror current, a small share of its side, so the rppd sets gain (2.1 at tt,
        ``ac`` bench in ``signoff run``) and level. The cross resistor that was suggested would only lower the gain.
      - CI row ``postamp_bw`` (7.0 GHz at ss_hot, at least 6 GHz); ``bw`` at ss_hot.
+   * - 14
+     - A circuit fault planted in the input stage's schematic goes uncaught once the core is drawn, because the
+       receiver then simulates the extraction of the unchanged layout.
+     - Medium
+     - The circuit fault is planted in the post-amplifier, which stays schematic: load ``xr1`` drawn 0.6 um long
+       where 6 um is meant (``tests/faults/postamp_load_slip.patch``).
+     - ``signoff run`` faults: caught by row ``postamp_bw`` (5.40 GHz at ss_hot, at least 6 GHz), which ss_cold and
+       ff_cold also miss.
+   * - 15
+     - The ``op`` bench probes devices inside the input stage, which its extraction renumbers, so the five headroom
+       rows would void their runs once the core is drawn.
+     - Medium
+     - A capacitance-only extraction leaves DC unchanged, so the ``op`` bench and its rows are judged in
+       ``signoff/hairo_op.toml``, which keeps every block on the schematic.
+     - Rows ``m2_saturated``, ``m4_saturated``, ``booster_current``, ``postamp_tail_saturated`` and
+       ``buffer_sink_saturated`` at every corner (``signoff run signoff/hairo_op.toml``).
+   * - 16
+     - A start-up row bounded by the run's own final value passes a receiver stuck in a wrong state.
+     - Medium
+     - The power-up rows bound the differential output against zero and the OTA output against the rails.
+     - CI rows ``powerup_settled`` (1.04 mV at ss_hot and 200 uA, at most 10 mV) and ``powerup_ctl_rail`` (288 mV at
+       ss_hot and 200 uA, at least 100 mV) at every corner, at 0 and 200 uA. With the post-amplifier fault of row 14
+       the loop ends pinned at ground and the two figures are 155.6 mV and 10.6 mV at tt.

@@ -7,7 +7,7 @@ import numpy as np
 
 from hairo.table import MeasurementError, main_wrapper, read_columns
 
-# The slowest corner (ss_hot, 200 uA) comes within 10 mV at about 3.1 us and within about 1 mV by 6 us.
+# the slowest case (ss_hot, 200 uA) stays within 10 mV from 3.0 us and within 1 mV from 6.1 us
 SETTLED_FROM = 6e-6
 
 

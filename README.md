@@ -42,15 +42,28 @@ with the 40-sample mismatch set at tt where a row has samples. The worst corner 
 | Low cut-off, 0 and 200 uA | <= 1 MHz | 0.70 MHz | ff_cold, 200 uA | schematic | `signoff run` |
 | Output offset, mean +- 3 sigma of 40 samples | within +-10 mV | -4.7 to 5.1 mV | tt | schematic | `signoff run` |
 | Power, 1.2 V, 27 C, no light | <= 5 mW | 3.46 mW | tt | schematic | `signoff run` |
+| Differential output after power-up, from 6 us, 0 and 200 uA | <= 10 mV | 1.04 mV | ss_hot, 200 uA | schematic | `signoff sim`, each corner |
+| OTA output from the nearer rail after power-up, 0 and 200 uA | >= 100 mV | 288 mV | ss_hot, 200 uA | schematic | `signoff sim`, each corner |
 | Model bandwidth against the transistors | <= 10% | not built | pending | model | none yet |
 
 The stretch rows are missed at one corner each: the bandwidth at ss_hot (3.84 GHz against 4 GHz) and the noise at
 ff_hot (1.505 uA against 1.5 uA). The project's own rows are listed in `signoff/hairo.toml` and all met: booster
-settling, device headroom, booster current, post-amplifier bandwidth, and the cancellation loop's filter pole
-against its crossover.
+settling, post-amplifier bandwidth, and the cancellation loop's filter pole against its crossover. Device headroom
+and booster current are judged in `signoff/hairo_op.toml` and all met (`signoff run signoff/hairo_op.toml`). They
+probe devices inside the input stage, which its extraction renumbers, and a capacitance-only extraction leaves DC
+unchanged, so they stay on the schematic.
 
-The whole `signoff run` took 53 s of wall time on 8 cores (6.5 minutes of CPU). One eye run takes about 8 s of CPU
-at tt, timed on `signoff sim signoff/hairo.toml eye --corner tt --samples 0`.
+The power-up bench ramps the supply and the 100 uA reference from zero in 1 us under 0 or 200 uA of DC light and
+runs for 20 us. Its output is judged from 6 us on, because the slowest case (ss_hot, 200 uA) stays within 10 mV
+from 3.0 us and within 1 mV from 6.1 us. Both rows are bounded against zero and the rails, never against the run's
+own final value, so a receiver that starts in a wrong state fails. Note that the photodiode model (100 fF and
+20 Ohm) has no junction of its own: with light and no supply the input node rises to 5.4 to 5.8 V until the
+sinks turn on during the ramp, where a real photodiode would clamp it at its forward voltage.
+
+The whole `signoff run` took 53 s of wall time on 8 cores (6.5 minutes of CPU) before the power-up bench was added.
+One eye run takes about 8 s of CPU at tt, timed on `signoff sim signoff/hairo.toml eye --corner tt --samples 0`.
+One power-up run takes 3.5 s of ngspice time at tt (about 5 s of CPU with signoff's set-up and the post script), and
+the bench runs ten times.
 
 ## Tools
 
@@ -61,7 +74,8 @@ at tt, timed on `signoff sim signoff/hairo.toml eye --corner tt --samples 0`.
 | IHP SG13G2 PDK under `$PDK_ROOT` | `sg13_lv_nmos`, `sg13_lv_pmos`, `rppd`, `rhigh`, `cap_cmim` |
 | Python 3 with NumPy and pytest | the measurements in `hairo/` and their tests |
 
-`signoff run` judges every row of `signoff/hairo.toml`, which includes the locked `signoff/hairo.limits.toml`.
+`signoff run` judges every row of `signoff/hairo.toml`, which includes the locked `signoff/hairo.limits.toml`, and
+of `signoff/hairo_op.toml`, which holds the headroom rows on the schematic.
 Rows and parts not met or not built yet are listed in `signoff/pending`, so the verdict is `SIGNOFF OPEN` until they
 are done. `.ci/run` installs what the project needs and calls `make check`.
 
@@ -82,12 +96,12 @@ are done. `.ci/run` installs what the project needs and calls `make check`.
 | folder | contents |
 |---|---|
 | `cells/` | one block a file: `tia_core`, `dcoc`, `postamp`, `obuf`, `bias`; `hairo_rx.sp` holds `hairo_fe` and `hairo_rx` |
-| `benches/` | ngspice decks: `ac`, `noise`, `eye`, `loop`, `offset`, `power`, `step`, `op` |
+| `benches/` | ngspice decks: `ac`, `noise`, `eye`, `loop`, `offset`, `power`, `step`, `powerup`, `op` |
 | `hairo/` | measurements used as the benches' post scripts, and the PRBS7 writer |
 | `tests/` | pytest cases; `tests/cases` holds hand-written broken inputs, `tests/faults` the planted faults |
 | `design/` | design-time decks, the corner and crossing headers and the runner behind `make design` |
 | `doc/` | the design review, one note per design failure met, and the recorded design-time runs |
-| `signoff/` | the configuration, the copied lock and the pending list |
+| `signoff/` | the configurations, the copied lock and the pending list |
 
 ## Ports of `hairo_rx`
 
