@@ -1,11 +1,13 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
+GDS := build/gds/tia_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := x_ss_bcs_hot x_ff_hot_low x_ff_bcs_cold_high x_ss_wcs_high
 TYPICAL_BENCHES := ac noise eye power step loop
 
-.PHONY: typical check test signoff design crossings prbs clean
+.PHONY: typical check test signoff layout plot design crossings prbs clean
 
 typical:
 	@mkdir -p build
@@ -15,7 +17,17 @@ typical:
 	    [ $$status -eq 0 ] || exit $$status; \
 	done
 
-check: test signoff
+check: layout test signoff
+
+layout: $(GDS)
+
+$(GDS): layout/tia_core.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE or KLAYOUT_PYTHON to a Python with the klayout module"; exit 1; }
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/tia_core.py $@
+
+# the layout picture in the README, drawn from the GDS by layout/plot.py
+plot: $(GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/tia_core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests
