@@ -5,8 +5,9 @@ The plan of the receiver was reviewed before design by reading it against the sp
 cases through it. Later readings added the rows from 11 on, the last three for the drawn core. Each finding below has
 the test or run that now covers it; "CI" means a row of ``signoff/hairo.toml`` or ``signoff/hairo_op.toml`` that
 ``signoff run`` judges at every corner, and ``make design`` or ``make crossings`` means a design-time run whose
-output is kept in ``doc/runs``. Every figure in the table is from the schematic, and comes from the run named beside
-it.
+output is kept in ``doc/runs``. The figures of rows 1 to 13 are from the schematic, before the input stage was
+drawn; those of rows 14 to 16 are from ``signoff run signoff/hairo.toml`` with the extracted core where the row does
+not say schematic. Each comes from the run named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -104,8 +105,8 @@ it.
      - Medium
      - The circuit fault is planted in the post-amplifier, which stays schematic: load ``xr1`` drawn 0.6 um long
        where 6 um is meant (``tests/faults/postamp_load_slip.patch``).
-     - ``signoff run`` faults: caught by row ``postamp_bw`` (5.40 GHz at ss_hot, at least 6 GHz), which ss_cold and
-       ff_cold also miss.
+     - ``signoff run`` faults: caught by row ``postamp_bw`` (5.14 GHz at ss_hot with the extracted core, at least
+       6 GHz; 5.40 GHz on the schematic), which ss_cold and ff_cold also miss.
    * - 15
      - The ``op`` bench probes devices inside the input stage, which its extraction renumbers, so the five headroom
        rows would void their runs once the core is drawn.
@@ -118,6 +119,7 @@ it.
      - A start-up row bounded by the run's own final value passes a receiver stuck in a wrong state.
      - Medium
      - The power-up rows bound the differential output against zero and the OTA output against the rails.
-     - CI rows ``powerup_settled`` (1.04 mV at ss_hot and 200 uA, at most 10 mV) and ``powerup_ctl_rail`` (288 mV at
+     - CI rows ``powerup_settled`` (1.03 mV at ss_hot and 200 uA, at most 10 mV) and ``powerup_ctl_rail`` (288 mV at
        ss_hot and 200 uA, at least 100 mV) at every corner, at 0 and 200 uA. With the post-amplifier fault of row 14
-       the loop ends pinned at ground and the two figures are 155.6 mV and 10.6 mV at tt.
+       the loop ends pinned at ground and the two figures are 155.6 mV and 10.6 mV at tt (``signoff sim signoff/hairo.toml
+       powerup --corner tt`` on a patched copy, extracted core).

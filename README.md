@@ -2,7 +2,7 @@
 
 HAIRO is an inductorless optical receiver front end for short-reach optical links, on IHP SG13G2 with the 1.2 V
 `sg13_lv` MOS devices only. It turns a photodiode current into a differential voltage with 55 to 60 dBOhm of
-transimpedance and about 4 GHz of bandwidth (schematic, see the results below) from one supply of 1.08 to 1.32 V, over -20 to 85 C.
+transimpedance and 3.2 to 3.9 GHz of bandwidth (extracted core, see the results below) from one supply of 1.08 to 1.32 V, over -20 to 85 C.
 
 The input stage is a common-gate feedforward transimpedance amplifier. A level-shifting NMOS (M2) senses the input
 as a common-gate device and feeds a common-source booster (M3) that drives the gate of the common-gate input device
@@ -25,61 +25,82 @@ input, a differential post-amplifier adds gain and source followers drive the ou
 
 ## Results
 
-Every figure below is from `signoff run signoff/hairo.toml` (as `make check` runs it) on the schematic, that is
-transistors with estimated wire loads and no layout extracted yet. It covers the five corners of the specification,
-with the 40-sample mismatch set at tt where a row has samples. The worst corner is the one that gave the figure.
+Every figure below is from `signoff run signoff/hairo.toml` as `make check` runs it, with the input stage
+(`tia_core`) drawn and extracted (capacitance only) and the other blocks on the schematic with their estimated wire
+loads. It covers the five corners of the specification, with the 40-sample mismatch set at tt where a row has
+samples. The worst corner is the one that gave the figure.
 
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz | >= 50 dBOhm | 55.6 dBOhm | ff_hot | schematic | `signoff run` |
-| -3 dB bandwidth | >= 3 GHz (stretch 4) | 3.84 GHz | ss_hot | schematic | `signoff run` |
-| Peaking | <= 1.5 dB | 0.37 dB | ff_cold | schematic | `signoff run` |
-| Input-referred noise, 10 MHz to 5 GHz | <= 2 uA rms (stretch 1.5) | 1.50 uA rms | ff_hot | schematic | `signoff run` |
-| Eye, 5 Gb/s PRBS7, 100 uA pp, typical | >= 20 mV | 72.4 mV | tt | schematic | `signoff run` |
-| Eye, every corner | >= 20 mV | 60.1 mV | ff_hot | schematic | `signoff run` |
-| Eye, 40 mismatch samples | >= 20 mV | 68.3 mV | tt, sample 26 | schematic | `signoff run` |
-| Cancellation loop phase margin, 0 and 200 uA | >= 60 deg | 90.1 deg | ff_cold, 200 uA | schematic | `signoff run` |
-| Low cut-off, 0 and 200 uA | <= 1 MHz | 0.70 MHz | ff_cold, 200 uA | schematic | `signoff run` |
-| Output offset, mean +- 3 sigma of 40 samples | within +-10 mV | -4.7 to 5.1 mV | tt | schematic | `signoff run` |
-| Power, 1.2 V, 27 C, no light | <= 5 mW | 3.46 mW | tt | schematic | `signoff run` |
-| Differential output after power-up, from 6 us, 0 and 200 uA | <= 10 mV | 1.04 mV | ss_hot, 200 uA | schematic | `signoff sim`, each corner |
-| OTA output from the nearer rail after power-up, 0 and 200 uA | >= 100 mV | 288 mV | ss_hot, 200 uA | schematic | `signoff sim`, each corner |
+| Transimpedance at 100 MHz | >= 50 dBOhm | 55.5 dBOhm | ff_hot | extracted core | `signoff run signoff/hairo.toml` |
+| -3 dB bandwidth | >= 3 GHz (stretch 4) | 3.17 GHz | ss_hot | extracted core | `signoff run signoff/hairo.toml` |
+| Peaking | <= 1.5 dB | 0.37 dB | ff_cold | extracted core | `signoff run signoff/hairo.toml` |
+| Input-referred noise, 10 MHz to 5 GHz | <= 2 uA rms (stretch 1.5) | 1.48 uA rms | ff_hot | extracted core | `signoff run signoff/hairo.toml` |
+| Eye, 5 Gb/s PRBS7, 100 uA pp, typical | >= 20 mV | 70.4 mV | tt | extracted core | `signoff run signoff/hairo.toml` |
+| Eye, every corner | >= 20 mV | 58.9 mV | ff_hot | extracted core | `signoff run signoff/hairo.toml` |
+| Eye, 40 mismatch samples | >= 20 mV | 66.8 mV | tt, sample 22 | extracted core | `signoff run signoff/hairo.toml` |
+| Cancellation loop phase margin, 0 and 200 uA | >= 60 deg | 90.1 deg | ff_cold, 200 uA | extracted core | `signoff run signoff/hairo.toml` |
+| Low cut-off, 0 and 200 uA | <= 1 MHz | 0.69 MHz | ff_cold, 200 uA | extracted core | `signoff run signoff/hairo.toml` |
+| Output offset, mean +- 3 sigma of 40 samples | within +-10 mV | -4.6 to 5.2 mV | tt | extracted core | `signoff run signoff/hairo.toml` |
+| Power, 1.2 V, 27 C, no light | <= 5 mW | 3.50 mW | tt | extracted core | `signoff run signoff/hairo.toml` |
+| Differential output after power-up, from 6 us, 0 and 200 uA | <= 10 mV | 1.03 mV | ss_hot, 200 uA | extracted core | `signoff run signoff/hairo.toml` |
+| OTA output from the nearer rail after power-up, 0 and 200 uA | >= 100 mV | 288 mV | ss_hot, 200 uA | extracted core | `signoff run signoff/hairo.toml` |
 | Model bandwidth against the transistors | <= 10% | not built | pending | model | none yet |
 
-The stretch rows are missed at one corner each: the bandwidth at ss_hot (3.84 GHz against 4 GHz) and the noise at
-ff_hot (1.505 uA against 1.5 uA). The project's own rows are listed in `signoff/hairo.toml` and all met: booster
-settling, post-amplifier bandwidth, and the cancellation loop's filter pole against its crossover. Device headroom
-and booster current are judged in `signoff/hairo_op.toml` and all met (`signoff run signoff/hairo_op.toml`). They
-probe devices inside the input stage, which its extraction renumbers, and a capacitance-only extraction leaves DC
-unchanged, so they stay on the schematic.
+Drawing the core cost bandwidth: 3.84 GHz at ss_hot on the schematic with estimated wire loads, 3.17 GHz with the
+core extracted (every other corner 3.56 to 3.90 GHz). The row's limit of 3 GHz is met; the 3.6 GHz margin set for
+the drawn core is not, and stands in `signoff/pending` as `bw_margin` with the three layout attempts recorded in
+`doc/failures/extracted_bandwidth.rst`. The bandwidth stretch row (4 GHz) is missed at ss_hot for the same reason;
+the noise stretch row (1.5 uA) is met at every corner with the core extracted. The project's own rows are listed in
+`signoff/hairo.toml` and all met: booster settling, post-amplifier bandwidth, the cancellation loop's filter pole
+against its crossover and the power-up rows. Device headroom and booster current are judged in
+`signoff/hairo_op.toml` and all met (`signoff run signoff/hairo_op.toml`). They probe devices inside the input
+stage, which its extraction renumbers, and a capacitance-only extraction leaves DC unchanged, so they stay on the
+schematic.
 
 The power-up bench ramps the supply and the 100 uA reference from zero in 1 us under 0 or 200 uA of DC light and
-runs for 20 us. Its output is judged from 6 us on, because the slowest case (ss_hot, 200 uA) stays within 10 mV
-from 3.0 us and within 1 mV from 6.1 us. Both rows are bounded against zero and the rails, never against the run's
-own final value, so a receiver that starts in a wrong state fails. Note that the photodiode model (100 fF and
-20 Ohm) has no junction of its own: with light and no supply the input node rises to 5.4 to 5.8 V until the
-sinks turn on during the ramp, where a real photodiode would clamp it at its forward voltage.
+runs for 20 us. Its output is judged from 6 us on, because the slowest case (ss_hot, 200 uA, schematic) stays
+within 10 mV from 3.0 us and within 1 mV from 6.1 us. Both rows are bounded against zero and the rails, never
+against the run's own final value, so a receiver that starts in a wrong state fails. Note that the photodiode model
+(100 fF and 20 Ohm) has no junction of its own: with light and no supply the input node rises to 5.4 to 5.8 V until
+the sinks turn on during the ramp, where a real photodiode would clamp it at its forward voltage.
 
-The whole `signoff run` took 53 s of wall time on 8 cores (6.5 minutes of CPU) before the power-up bench was added.
-One eye run takes about 8 s of CPU at tt, timed on `signoff sim signoff/hairo.toml eye --corner tt --samples 0`.
-One power-up run takes 3.5 s of ngspice time at tt (about 5 s of CPU with signoff's set-up and the post script), and
-the bench runs ten times.
+CI_TIME_PLACEHOLDER
 
 ### Drawn core
 
-The drawn core has its own configuration, `signoff/tia_core.toml` (kind `analog`), with one row on the core alone
-(`core_bw`, at least 3 GHz from the photodiode current to v(outa) - v(outr)). Its `core` bench places `tia_core` in
-the receiver's own chain, so the cancellation sinks set its operating point and the post-amplifier loads it. The
-layout is not drawn yet, so the figures below are from `signoff sim signoff/tia_core.toml core --corner CORNER
---schematic`, one corner at a time.
+![tia_core layout](doc/tia_core_layout.png)
+
+`layout/tia_core.py` draws `tia_core` from the kit's `SG13_dev` PCells (`make layout` writes
+`build/gds/tia_core.gds`); the picture above is drawn from that GDS by `layout/plot.py` (`make plot`). From top to
+bottom: the PMOS mirror row in one n-well with its tap, the rppd loads, the level shifters M2, the input devices M1,
+the boosters M3 with their mirror and replica, the sinks M4 with theirs, and the tail row of degeneration and bias
+resistors. Main and dummy are interleaved ABBA about the centre line in every row, with end dummies, and one
+substrate tie ring surrounds the cell. The booster coupling MIMs sit beside the M2 row, the bias resistors outside
+the metal-3 columns, and the dummy's photodiode MIM under the INR column. X, OUT, Y and IN take the metal-2 tracks
+nearest their pins, with a free track between them and any other net.
+
+The layout forced these changes into `cells/tia_core.sp`, each with its reason beside the device: M3 in ten 1 um
+fingers (was five 2 um) so that main and dummy interleave; the degeneration, replica and bias resistors in three
+bends; each load as two halves in parallel, one on either side of the centre line; resistor lengths on the drawing
+grid.
+
+`signoff run signoff/tia_core.toml` (kind `analog`): zero DRC errors, LVS matched (31 devices and 7 ports), a core
+area of 5981.8 um2 and 293.5 fF of wiring capacitance. The layout fault, the main stage's M1 gates drawn on the
+dummy's net (`tests/faults/m1_gate_on_dummy_net.patch`, applied to `layout/tia_core.py` and the GDS remade), is
+caught by LVS. Its `core` bench places `tia_core` in the receiver's own chain, so the cancellation sinks set its
+operating point and the post-amplifier loads it; its one row, `core_bw`, is at least 3 GHz from the photodiode
+current to v(outa) - v(outr).
 
 | corner | bandwidth | transimpedance at 100 MHz | peaking | source |
 |---|---|---|---|---|
-| tt | 5.13 GHz | 52.3 dBOhm | 0.18 dB | schematic |
-| ss_cold | 5.11 GHz | 53.2 dBOhm | 0.35 dB | schematic |
-| ss_hot | 4.61 GHz | 53.2 dBOhm | 0.17 dB | schematic |
-| ff_cold | 5.52 GHz | 53.3 dBOhm | 0.37 dB | schematic |
-| ff_hot | 5.25 GHz | 51.4 dBOhm | 0.10 dB | schematic |
+| tt | 4.03 GHz | 52.3 dBOhm | 0.18 dB | extracted core |
+| ss_cold | 3.99 GHz | 53.1 dBOhm | 0.26 dB | extracted core |
+| ss_hot | 3.60 GHz | 53.1 dBOhm | 0.11 dB | extracted core |
+| ff_cold | 4.33 GHz | 53.3 dBOhm | 0.36 dB | extracted core |
+| ff_hot | 4.16 GHz | 51.4 dBOhm | 0.10 dB | extracted core |
+
+On the schematic with its estimated wire loads the same bench gave 4.61 GHz at ss_hot.
 
 ## Tools
 
@@ -89,9 +110,12 @@ layout is not drawn yet, so the figures below are from `signoff sim signoff/tia_
 | ngspice 45 | every simulation, with the kit's PSP and r3_cmc models through OSDI |
 | IHP SG13G2 PDK under `$PDK_ROOT` | `sg13_lv_nmos`, `sg13_lv_pmos`, `rppd`, `rhigh`, `cap_cmim` |
 | Python 3 with NumPy and pytest | the measurements in `hairo/` and their tests |
+| KLayout's Python module in `$PYTHON_EXE` | the layout script `layout/tia_core.py` and its picture |
+| KLayout, Magic and Netgen | signoff's DRC (the kit's KLayout deck), extraction and LVS of the drawn core |
 
-`signoff run` judges every row of `signoff/hairo.toml`, which includes the locked `signoff/hairo.limits.toml`, and
-of `signoff/hairo_op.toml`, which holds the headroom rows on the schematic.
+`signoff run` judges every row of `signoff/hairo.toml`, which includes the locked `signoff/hairo.limits.toml`, of
+`signoff/tia_core.toml`, the drawn core alone, and of `signoff/hairo_op.toml`, which holds the headroom rows on the
+schematic.
 Rows and parts not met or not built yet are listed in `signoff/pending`, so the verdict is `SIGNOFF OPEN` until they
 are done. `.ci/run` installs what the project needs and calls `make check`.
 
@@ -100,7 +124,9 @@ are done. `.ci/run` installs what the project needs and calls `make check`.
 | command | what it does |
 |---|---|
 | `make typical` | the receiver at tt: transimpedance, bandwidth, noise, eye, power, booster step and loop |
-| `make check` | the pytest cases, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make layout` | draws the input stage, `build/gds/tia_core.gds` |
+| `make plot` | draws `doc/tia_core_layout.png` from that GDS |
+| `make check` | the layout, the pytest cases, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make design` | design-time runs of the input stage and the loop's sign, written to `doc/runs` |
 | `make crossings` | the shortest benches at the four crossings of the supply, temperature and corner ranges, written to `doc/runs/crossings.txt` |
 | `make prbs` | writes the eye's PRBS7 source, `benches/prbs7.inc` |
@@ -116,7 +142,8 @@ are done. `.ci/run` installs what the project needs and calls `make check`.
 | `hairo/` | measurements used as the benches' post scripts, and the PRBS7 writer |
 | `tests/` | pytest cases; `tests/cases` holds hand-written broken inputs, `tests/faults` the planted faults |
 | `design/` | design-time decks, the corner and crossing headers and the runner behind `make design` |
-| `doc/` | the design review, one note per design failure met, and the recorded design-time runs |
+| `layout/` | the layout script of `tia_core` and the script that draws its picture |
+| `doc/` | the design review, one note per design failure met, the recorded design-time runs and the layout picture |
 | `signoff/` | the configurations, the copied lock and the pending list |
 
 ## Ports of `hairo_rx`
