@@ -12,9 +12,7 @@ ipd 0 pd dc 0 ac 1
 cpd pd 0 100f
 rpd pd in 20
 
-* receiver chain as in hairo_rx
-* The cell under test is placed here rather than through hairo_fe, because the extracted netlist replaces only an
-* instance written in the deck itself.
+* receiver chain as in hairo_rx, written out so that the core's ports are nets of the deck
 xbias iref ib_core ib_dcoc ib_pa ib_buf vdd 0 bias
 xcore in inr outa outr ib_core vdd 0 tia_core
 xpostamp outa outr amp_p amp_n ib_pa vdd 0 postamp

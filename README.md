@@ -65,7 +65,8 @@ against the run's own final value, so a receiver that starts in a wrong state fa
 (100 fF and 20 Ohm) has no junction of its own: with light and no supply the input node rises to 5.4 to 5.8 V until
 the sinks turn on during the ramp, where a real photodiode would clamp it at its forward voltage.
 
-CI_TIME_PLACEHOLDER
+The whole of `.ci/run` on a fresh clone, with an empty HOME, took 260 s of wall time on 8 cores, of which the
+simulations of `signoff run signoff/hairo.toml` took 225 s.
 
 ### Drawn core
 
