@@ -55,3 +55,23 @@ def test_committed_pattern_is_the_generator_output():
     stream = io.StringIO()
     prbs.write_source(stream)
     assert committed == stream.getvalue()
+
+
+def test_prbs15_has_maximal_length():
+    period = (1 << 15) - 1
+    bits = prbs.prbs15(period + 15)
+    assert bits[period:] == bits[:15]
+    assert sum(bits[:period]) == 1 << 14
+    runs, length = [], 1
+    for previous, bit in zip(bits[:period], bits[1:period]):
+        if bit == previous:
+            length += 1
+        else:
+            runs.append(length)
+            length = 1
+    assert max(runs) == 15
+
+
+def test_prbs15_zero_state_is_refused():
+    with pytest.raises(ValueError):
+        prbs.prbs15(10, state=0)
