@@ -6,8 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := x_ss_bcs_hot x_ff_hot_low x_ff_bcs_cold_high x_ss_wcs_high
 TYPICAL_BENCHES := ac noise eye power step loop
+PLOT_PYTHON ?= build/venv/bin/python3
+PLOT_RUNS := build/plots/runs
 
-.PHONY: typical check test signoff layout plot design crossings prbs clean
+.PHONY: typical check test signoff layout plot datasheet design crossings prbs clean
 
 typical:
 	@mkdir -p build
@@ -28,6 +30,25 @@ $(GDS): layout/tia_core.py
 # the layout picture in the README, drawn from the GDS by layout/plot.py
 plot: $(GDS)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/tia_core_layout.png
+
+# the datasheet from the last signoff run of each configuration, and its curves from single-corner runs
+# matplotlib goes into the venv here and never in CI
+datasheet: $(GDS)
+	$(PYTHON) doc/datasheet.py $(CONFIGS)
+	@$(PLOT_PYTHON) -c "import matplotlib, numpy" 2> /dev/null || { \
+	    python3 -m venv build/venv && \
+	    build/venv/bin/pip install -q --disable-pip-version-check numpy matplotlib; }
+	@worst=$$($(PYTHON) doc/datasheet.py --worst eye $(CONFIGS)) || exit 1; \
+	rm -rf $(PLOT_RUNS); mkdir -p $(PLOT_RUNS); \
+	eyes=tt; [ "$$worst" = tt ] || eyes="tt $$worst"; \
+	for run in $(foreach corner,$(CORNERS),ac@$(corner) noise@$(corner)) $$(for corner in $$eyes; do echo eye@$$corner; done) loop@tt; do \
+	    bench=$${run%@*}; corner=$${run#*@}; samples=; [ $$bench = eye ] && samples="--samples 0"; \
+	    echo "== $(SIGNOFF) sim signoff/hairo.toml $$bench --corner $$corner $$samples -j 2"; \
+	    $(SIGNOFF) sim signoff/hairo.toml $$bench --corner $$corner $$samples -j 2 > $(PLOT_RUNS)/$$bench-$$corner.log 2>&1 \
+	        || { cat $(PLOT_RUNS)/$$bench-$$corner.log; exit 1; }; \
+	    mkdir -p $(PLOT_RUNS)/$$bench; cp -r build/signoff/hairo.sim.$$bench/spec/$$bench/. $(PLOT_RUNS)/$$bench/; \
+	done; \
+	PYTHONPATH=. $(PLOT_PYTHON) doc/plots.py $(PLOT_RUNS) doc --eye $$eyes
 
 test:
 	$(PYTHON) -m pytest -q tests
