@@ -9,7 +9,7 @@ TYPICAL_BENCHES := ac noise eye power step loop
 PLOT_PYTHON ?= build/venv/bin/python3
 PLOT_RUNS := build/plots/runs
 
-.PHONY: typical check test signoff layout plot datasheet design crossings prbs clean
+.PHONY: typical check test signoff layout plot datasheet design crossings records prbs clean
 
 typical:
 	@mkdir -p build
@@ -83,6 +83,10 @@ crossings:
 	$(PYTHON) design/record.py doc/runs/crossings.txt $(foreach corner,$(CROSSINGS),\
 	    benches/op.sp@$(corner) benches/ac.sp@$(corner) benches/step.sp@$(corner) \
 	    benches/loop.sp@$(corner)@ipd_dc=0 benches/loop.sp@$(corner)@ipd_dc=200e-6)
+
+# long records on the model at every corner, written to doc/runs/long_records.txt
+records: $(GDS)
+	$(PYTHON) design/long_records.py doc/runs/long_records.txt $(CORNERS)
 
 prbs:
 	$(PYTHON) -m hairo.prbs benches/prbs7.inc
