@@ -55,3 +55,25 @@ def test_committed_pattern_is_the_generator_output():
     stream = io.StringIO()
     prbs.write_source(stream)
     assert committed == stream.getvalue()
+
+
+def test_level_param_writes_fractions_of_one_level(tmp_path):
+    path = tmp_path / "pattern.inc"
+    with open(path, "w") as stream:
+        prbs.write_source(stream, bits=[1, 0, 1, 1], level_param="ipd_pp")
+    text = path.read_text()
+    assert "--level-param ipd_pp" in text.splitlines()[0]
+    assert "{ipd_pp*0.7500}" in text and "{ipd_pp*1.0000}" in text and "{ipd_pp*0.0000}" in text
+    assert "u\n" not in text
+    bits, unit_interval, start = prbs.read_header(path)
+    assert bits == [1, 0, 1, 1]
+    assert unit_interval == pytest.approx(200e-12) and start == pytest.approx(100e-12)
+
+
+def test_committed_level_pattern_is_the_generator_output():
+    from pathlib import Path
+
+    committed = (Path(__file__).parents[1] / "design" / "prbs7_level.inc").read_text()
+    stream = io.StringIO()
+    prbs.write_source(stream, level_param="ipd_pp")
+    assert committed == stream.getvalue()

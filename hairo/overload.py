@@ -1,0 +1,42 @@
+"""Vertical eye of v(outp, outn) under a large PRBS input, with the level at the middle of the eye.
+
+Under overload the cancellation loop may leave an offset that the opening alone does not show, so the middle of
+the eye at the best sampling delay is printed beside it.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hairo.eye import SKIPPED_BITS, vertical_eye
+from hairo.prbs import read_header
+from hairo.table import MeasurementError, main_wrapper, read_columns
+
+PATTERN = Path("design/prbs7_level.inc")
+
+
+def eye_centre(time, voltage, bits, unit_interval, start, delay, skipped=SKIPPED_BITS):
+    """Midway between the lowest one and the highest zero, sampled at the given delay."""
+    bits = np.asarray(bits)
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, voltage = time[keep], voltage[keep]
+    sample_times = start + np.arange(len(bits)) * unit_interval + delay
+    usable = (np.arange(len(bits)) >= skipped) & (sample_times <= time[-1])
+    samples = np.interp(sample_times, time, voltage)
+    return float((samples[usable & (bits == 1)].min() + samples[usable & (bits == 0)].max()) / 2)
+
+
+def measure(folder, pattern=PATTERN):
+    time, differential = read_columns(folder / "eye.dat", "time", "vout")
+    try:
+        bits, unit_interval, start = read_header(pattern)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(str(error)) from None
+    opening, delay = vertical_eye(time, differential, bits, unit_interval, start)
+    centre = eye_centre(time, differential, bits, unit_interval, start, delay)
+    return {"eye_mv": opening * 1e3, "eye_delay_ps": delay * 1e12, "eye_centre_mv": centre * 1e3}
+
+
+if __name__ == "__main__":
+    sys.exit(main_wrapper(measure))
