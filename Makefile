@@ -7,7 +7,8 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := x_ss_bcs_hot x_ff_hot_low x_ff_bcs_cold_high x_ss_wcs_high
 TYPICAL_BENCHES := ac noise eye power step loop
 
-.PHONY: typical check test signoff layout plot design crossings prbs clean
+.PHONY: typical check test signoff layout plot design crossings prbs clean interface interface-configs \
+	light-range output-swing supply-rejection overload-eye block-power input-pmos-load postamp-pmos-load
 
 typical:
 	@mkdir -p build
@@ -65,6 +66,78 @@ crossings:
 
 prbs:
 	$(PYTHON) -m hairo.prbs benches/prbs7.inc
+	$(PYTHON) -m hairo.prbs --level-param ipd_pp design/prbs7_level.inc
+
+# interface figures and the two load variants, recorded in doc/runs and never part of make check
+RECORD := $(PYTHON) design/record_sim.py
+CORNER_LIST := tt,ss_cold,ss_hot,ff_cold,ff_hot
+VARIANTS := build/design/tia_core_pmos_load.sp build/design/postamp_pmos_load.sp
+
+# each record already runs two simulations at once, so make -j must not start several records
+.NOTPARALLEL:
+
+interface: light-range output-swing supply-rejection overload-eye block-power input-pmos-load postamp-pmos-load
+
+interface-configs: $(GDS) $(VARIANTS)
+	@for config in design/interface.toml design/schematic.toml design/input_pmos_load.toml \
+	    design/postamp_pmos_load.toml; do $(SIGNOFF) validate $$config || exit 1; done
+
+light-range: interface-configs
+	$(RECORD) doc/runs/light_range.txt --target $@ \
+	    --note "DC photocurrent swept from 0 to 1 mA in 2 uA steps with the loop closed and no signal." \
+	    --note "light_range_ua is the current at which |v(outp, outn)| first exceeds 10 mV." \
+	    --note "light_ac and light_noise are the ac and noise benches under DC light. The photocurrent carries no shot noise." \
+	    --sim "design/interface.toml light --corner $(CORNER_LIST)" \
+	    --sim "design/interface.toml light_ac light_noise --corner ss_hot,ss_cold --at ipd_dc=0,200e-6,340e-6"
+
+output-swing: interface-configs
+	$(RECORD) doc/runs/output_swing.txt --target $@ \
+	    --note "Input: a zero-mean 100 MHz sine into the photodiode, its amplitude growing linearly to 1 mA over 40 periods, no DC light." \
+	    --note "Swing: peak-to-peak of v(outp) or v(outn) over the period in which that output's gain (its peak-to-peak over the input's) is 1 dB below its gain in the first whole period." \
+	    --note "swing_mv is the smaller of the two sides. cm_v is (v(outp) + v(outn)) / 2 at rest." \
+	    --sim "design/interface.toml swing --corner $(CORNER_LIST)"
+
+supply-rejection: interface-configs
+	$(RECORD) doc/runs/supply_rejection.txt --target $@ \
+	    --note "Rejection: -20 log10 |v(outp, outn) / v(vdd)| with 1 V of AC on vdd and no light, worst over 10 MHz to 5 GHz." \
+	    --note "cm_100mhz_db is the common-mode output over v(vdd) at 100 MHz. No mismatch is drawn." \
+	    --sim "design/interface.toml supply --corner tt" \
+	    --sim "design/interface.toml supply --corner tt --schematic"
+
+overload-eye: interface-configs
+	$(RECORD) doc/runs/overload_eye.txt --target $@ \
+	    --note "The PRBS7 of the eye bench at ipd_pp peak-to-peak, starting at the pattern's mean. The 100 uA runs repeat the eye bench." \
+	    --note "eye_centre_mv is the level midway between the lowest one and the highest zero at the best sampling delay." \
+	    --sim "design/interface.toml overload --corner tt,ss_cold --at ipd_pp=100e-6,500e-6,1e-3"
+
+block-power: interface-configs
+	$(RECORD) doc/runs/block_power.txt --target $@ \
+	    --note "Mean over the last 2 ns of a 10 ns transient with no light, through an ammeter in each block's supply pin." \
+	    --note "The reference is the bench's 100 uA source from vdd. The cancellation sinks draw their current from the input stage." \
+	    --sim "design/interface.toml blocks --corner tt"
+
+input-pmos-load: interface-configs
+	$(RECORD) doc/runs/input_pmos_load.txt --target $@ \
+	    --note "built: the input stage as built. pmos_load: a PMOS source of 32 fingers of 4 um from xp1 beside R_O at 1.7 kOhm." \
+	    --sim "built: design/schematic.toml ac density stage --corner ss_cold,tt" \
+	    --sim "pmos_load: design/input_pmos_load.toml ac density stage source --corner ss_cold,tt"
+
+postamp-pmos-load: interface-configs
+	$(RECORD) doc/runs/postamp_pmos_load.txt --target $@ \
+	    --note "built: the post-amplifier as built. pmos_load: PMOS sources 14 times xmpd beside 3.7 kOhm loads." \
+	    --sim "built: design/schematic.toml ac density postamp_stage --corner ss_hot,tt" \
+	    --sim "pmos_load: design/postamp_pmos_load.toml ac density postamp_stage --corner ss_hot,tt"
+
+# design variants made from the cells, so that they follow every change of the circuit as built
+build/design/tia_core_pmos_load.sp: cells/tia_core.sp design/tia_core_pmos_load.sed
+	@mkdir -p build/design
+	sed -f design/tia_core_pmos_load.sed cells/tia_core.sp > $@
+	test $$(diff cells/tia_core.sp $@ | grep -c '^>') -eq 5
+
+build/design/postamp_pmos_load.sp: cells/postamp.sp design/postamp_pmos_load.sed
+	@mkdir -p build/design
+	sed -f design/postamp_pmos_load.sed cells/postamp.sp > $@
+	test $$(diff cells/postamp.sp $@ | grep -c '^>') -eq 4
 
 clean:
 	rm -rf build
