@@ -1,26 +1,8 @@
 HAIRO input load: level, current and capacitance of the main stage output OUT in the receiver
-.include cells/bias.sp
-.include cells/tia_core.sp
-.include cells/postamp.sp
-.include cells/obuf.sp
-.include cells/dcoc.sp
+.include design/receiver_chain.inc
 
-vdd vdd 0 {vdd}
-iref vdd iref 100u
-
-* photodiode parasitics, and a test current into OUT
-cpd pd 0 100f
-rpd pd in 20
+* a test current into OUT
 itest 0 outa dc 0 ac 0
-
-* receiver chain as in hairo_rx, written out so that OUT is a net of the deck
-xbias iref ib_core ib_dcoc ib_pa ib_buf vdd 0 bias
-xcore in inr outa outr ib_core vdd 0 tia_core
-xpostamp outa outr amp_p amp_n ib_pa vdd 0 postamp
-xbuffer amp_p amp_n outp outn ib_buf vdd 0 obuf
-xdcoc outp outn in inr ctl ctl ib_dcoc vdd 0 dcoc
-cloadp outp 0 50f
-cloadn outn 0 50f
 
 .control
 op

@@ -1,0 +1,15 @@
+* the receiver as in hairo_rx, written out so that the block outputs are nets of the deck
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* photodiode parasitics
+cpd pd 0 100f
+rpd pd in 20
+
+xbias iref ib_core ib_dcoc ib_pa ib_buf vdd 0 bias
+xcore in inr outa outr ib_core vdd 0 tia_core
+xpostamp outa outr amp_p amp_n ib_pa vdd 0 postamp
+xbuffer amp_p amp_n outp outn ib_buf vdd 0 obuf
+xdcoc outp outn in inr ctl ctl ib_dcoc vdd 0 dcoc
+cloadp outp 0 50f
+cloadn outn 0 50f
