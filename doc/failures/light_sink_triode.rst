@@ -8,10 +8,12 @@ light it carries 393 uA with 2.1 mS of output conductance and 15 fF of drain cap
 in the dark. The receiver's bandwidth at ss_hot falls from 3.17 GHz in the dark to 3.08 GHz at 200 uA and 2.92 GHz
 at 340 uA, below the specification's 3 GHz, while the transimpedance falls 0.55 dB and the integrated noise rises
 from 1.32 to 1.44 uA rms. At ss_cold the bandwidth stays at 3.29 GHz or more. The ``ac`` bench and its rows run with
-no light, so no check fails.
+no light, so no check failed.
 
-No change is made. A smaller degeneration or a wider sink keeps it saturated to a higher current, and each adds
-noise or capacitance at IN in the dark.
+The circuit is not changed. A smaller degeneration or a wider sink keeps it saturated to a higher current, and each
+adds noise or capacitance at IN in the dark. The project row ``bw_light`` (bench ``ac_light``) now holds the
+bandwidth at 200 uA of DC light, the top of the range at which the loop rows are judged, at every corner, and the
+datasheet gives the light at which the bandwidth falls to 3 GHz.
 
 The figures come from ``make light-range`` (``doc/runs/light_range.txt``, extracted core). The sink's conductance
 and capacitance come from an operating point printed on a copy of that record's ``light_ac`` run at ss_hot and
