@@ -109,7 +109,28 @@ Layout of the input stage and its dummy, drawn by `layout/plot.py` from `build/g
 
 ## Interface figures
 
-The interface figures are not recorded yet.
+The figures below are design-time runs on the transistors with the input stage extracted, made by `make interface`
+through `signoff sim` on `design/interface.toml`. `doc/interface.rst` describes each method and gives every corner,
+and each record in `doc/runs` names the command that made it.
+
+| Figure | Conditions | Value | Record |
+|---|---|---|---|
+| DC light over which the offset stays within +-10 mV | tt / ss_cold / ss_hot / ff_cold / ff_hot | 610 / 378 / 350 / 801 / 825 uA | `doc/runs/light_range.txt` |
+| Bandwidth under DC light | ss_hot, 0 / 200 / 340 uA | 3.17 / 3.08 / 2.92 GHz | `doc/runs/light_range.txt` |
+| Output common mode, at rest | ss_cold to ff_hot | 0.25 to 0.56 V (0.40 V at tt) | `doc/runs/output_swing.txt` |
+| Single-ended swing at 1 dB compression | every corner | at least 204 mV pp (ss_hot, `outp`) | `doc/runs/output_swing.txt` |
+| Differential supply rejection, 10 MHz to 5 GHz | tt, no mismatch | at least 9.8 dB (at 3.6 GHz); 30.3 dB at 100 MHz | `doc/runs/supply_rejection.txt` |
+| Eye at 500 uA / 1 mA peak-to-peak | tt | 338 / 562 mV | `doc/runs/overload_eye.txt` |
+| Eye at 500 uA / 1 mA peak-to-peak | ss_cold | 374 / 531 mV, centre at 24 mV at 1 mA | `doc/runs/overload_eye.txt` |
+
+The cancellation sink leaves saturation at 94 uA of DC light at ss_hot and loads the input from there on, so the
+bandwidth falls with the light. It is held at 3 GHz or more up to 200 uA at every corner by the row `bw_light`, and
+falls below 3 GHz between 200 and 340 uA at ss_hot. The loop itself keeps the offset nulled until its OTA output
+reaches the supply.
+
+The supply rejection of the drawn core is lower than the schematic's above 2 GHz (29.5 dB worst on the schematic).
+The dummy stage's nets carry more wiring capacitance than the main stage's, because the main stage's nets were
+given the shortest tracks, so a supply signal no longer reaches both sides alike.
 
 ## Long records
 
@@ -117,8 +138,32 @@ The long records are not recorded yet.
 
 ## Area and power by block
 
-The area and power of each block are not recorded yet.
+Only the input stage is drawn. Its area is the LVS figure of `signoff run signoff/tia_core.toml`, and its wiring
+capacitance the extraction's. The other blocks are schematics with estimated wire loads and have no area yet.
+Power is from `make block-power` at tt, 1.2 V, with no light (extracted core); the cancellation sinks take their
+current from the input stage and are counted there.
+
+| Block | Area (um2) | Current (uA) | Power (mW) |
+|---|---|---|---|
+| `tia_core` | 5981.8 (293.5 fF of wiring) | 1424 | 1.709 |
+| `postamp` | not drawn | 714 | 0.857 |
+| `obuf` | not drawn | 575 | 0.689 |
+| `bias` | not drawn | 81 | 0.097 |
+| `dcoc` | not drawn | 23 | 0.028 |
+| reference input (bench source) | | 100 | 0.120 |
+| total | | 2917 | 3.500 |
 
 ## Departures from the specification
 
-The departures from the specification's description are not recorded yet.
+The specification describes each stage load as a kit rppd resistor with a parallel PMOS current source that carries
+most of the bias. Two loads depart from it, each for a reason shown by a design-time run of a variant that puts most
+of the current in a PMOS source (schematic, `doc/interface.rst`).
+
+- The input stage's loads R_O and R_Y have no PMOS source beside them. The run is made for R_O: a PMOS source
+  carrying 71% of M1's current leaves it 30 mV above V_dsat at ss_cold (8 mV at tt) and triples the capacitance at
+  OUT (38 to 120 fF), so the input stage's bandwidth falls from 4.47 to 0.89 GHz at ss_cold while its input noise
+  density at 100 MHz rises 3% (`make input-pmos-load`, `doc/runs/input_pmos_load.txt`).
+- The post-amplifier's PMOS sources carry 20 uA of each side's current (6% at ss_hot). With 78% in the sources its
+  gain doubles to 4.06, but its bandwidth falls from 6.99 to 1.64 GHz, the receiver's from 3.93 to 1.45 GHz, and the
+  noise density at 100 MHz rises from 22.8 to 24.4 pA/rtHz at ss_hot (`make postamp-pmos-load`,
+  `doc/runs/postamp_pmos_load.txt`).
