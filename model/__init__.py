@@ -1,0 +1,1 @@
+"""Verilog-A model of the HAIRO receiver and its fit from block simulations."""
