@@ -7,7 +7,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := x_ss_bcs_hot x_ff_hot_low x_ff_bcs_cold_high x_ss_wcs_high
 TYPICAL_BENCHES := ac noise eye power step loop
 
-.PHONY: typical check test signoff layout plot design crossings prbs clean
+.PHONY: typical check test signoff layout plot model design crossings prbs clean
 
 typical:
 	@mkdir -p build
@@ -31,6 +31,10 @@ plot: $(GDS)
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the model fitted at tt and compared with the transistors, its fit left in build/signoff/hairo.sim.model
+model: $(GDS)
+	$(SIGNOFF) sim signoff/hairo.toml model --corner tt -j 2
 
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
