@@ -1,4 +1,4 @@
-"""Fit of the hairo_rx Verilog-A model from block simulations at one corner, and its bandwidth against the transistors."""
+"""The hairo_rx model fitted from block simulations at one corner, and its bandwidth against the transistors."""
 
 import json
 import os

@@ -222,3 +222,13 @@ def test_a_failed_simulation_log_fails():
     with pytest.raises(MeasurementError):
         fit.check_log((CASES / "failed" / "noise.log").read_text(), "noise.log")
     fit.check_log("Note: Simulation executed from .control section\n", "ok.log")
+
+
+def test_a_model_that_does_not_compile_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.va"
+    broken.write_text('`include "disciplines.vams"\nmodule broken(a);\n    inout a;\n    electrical a;\n'
+                      "    analog begin\n        I(a) <+ ;\n    end\nendmodule\n")
+    monkeypatch.setattr(fit, "MODEL_SOURCE", broken)
+    with pytest.raises(MeasurementError):
+        fit.compile_model(tmp_path)
+    assert not (tmp_path / "hairo_rx.osdi").exists()
