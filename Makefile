@@ -9,7 +9,7 @@ TYPICAL_BENCHES := ac noise eye power step loop
 PLOT_PYTHON ?= build/venv/bin/python3
 PLOT_RUNS := build/plots/runs
 
-.PHONY: typical check test signoff layout plot datasheet design crossings records prbs clean interface \
+.PHONY: typical check test signoff layout plot model datasheet design crossings records prbs clean interface \
 	interface-configs light-range output-swing supply-rejection overload-eye block-power input-pmos-load \
 	postamp-pmos-load
 
@@ -54,6 +54,10 @@ datasheet: $(GDS)
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the model fitted at tt and compared with the transistors, its fit left in build/signoff/hairo.sim.model
+model: $(GDS)
+	$(SIGNOFF) sim signoff/hairo.toml model --corner tt -j 2
 
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
