@@ -2,12 +2,13 @@ Design review
 =============
 
 The plan of the receiver was reviewed before design by reading it against the specification and working concrete
-cases through it. Later readings added the rows from 11 on, the last three for the drawn core. Each finding below has
+cases through it. Later readings added the rows from 11 on: 14 to 16 for the drawn core, 17 and 18 for the model and
+the datasheet, and 19 and 20 from the interface runs on the extracted core. Each finding below has
 the test or run that now covers it; "CI" means a row of ``signoff/hairo.toml`` or ``signoff/hairo_op.toml`` that
 ``signoff run`` judges at every corner, and ``make design`` or ``make crossings`` means a design-time run whose
 output is kept in ``doc/runs``. The figures of rows 1 to 13 are from the schematic, before the input stage was
-drawn; those of rows 14 to 16 are from ``signoff run signoff/hairo.toml`` with the extracted core where the row does
-not say schematic. Each comes from the run named beside it.
+drawn; those of rows 14 to 20 are from the extracted core, or from the model where the row says so, unless the row
+says schematic. Each comes from the run named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +124,39 @@ not say schematic. Each comes from the run named beside it.
        ss_hot and 200 uA, at least 100 mV) at every corner, at 0 and 200 uA. With the post-amplifier fault of row 14
        the loop ends pinned at ground and the two figures are 155.6 mV and 10.6 mV at tt (``signoff sim signoff/hairo.toml
        powerup --corner tt`` on a patched copy, extracted core).
+   * - 17
+     - The model's bandwidth row cannot catch a circuit fault: the model is refitted from the same faulty blocks and
+       compared with the same faulty transistors, and a fit that crashes is an error, not a catch.
+     - High
+     - Project rows ``model_zt`` and ``model_bandwidth`` on the model's own figures at the specification's limits,
+       and a circuit fault in a block that stays schematic aimed at one of them: the buffer's bias leg ``xmp3``
+       drawn 1.6 um wide where 16 um is meant (``tests/faults/buffer_bias_leg_width.patch``).
+     - ``signoff run`` faults: caught by ``model_bandwidth`` at every corner (model 1.71 to 2.64 GHz, at least
+       3 GHz), while the model stays within 3% of the transistors (``signoff sim`` of the ``model`` bench on a
+       patched copy, model).
+   * - 18
+     - The datasheet would call extracted figures "schematic", because ``spec/values.csv`` says schematic whenever
+       any block of a bench has no layout, which is always true of the receiver.
+     - Medium
+     - ``doc/datasheet.py`` takes each figure's source from its configuration: a bench whose ``tia_core`` has a
+       layout gives "extracted core", the ``model`` bench gives "model".
+     - ``tests/test_datasheet.py`` (a csv that says schematic for such a bench gives "extracted core"); the row
+       table of ``doc/datasheet.md``.
+   * - 19
+     - The bandwidth rows run with no light, but the cancellation sink leaves saturation under DC light (above
+       94 uA at ss_hot) and loads IN, so the bandwidth at ss_hot falls to 3.08 GHz at 200 uA and 2.92 GHz at
+       340 uA.
+     - Medium
+     - No circuit change: a wider sink or a smaller degeneration adds capacitance or noise at IN in the dark. The
+       project row ``bw_light`` holds the bandwidth at 200 uA, the top of the range of the loop rows, and the
+       datasheet gives the bandwidth under light.
+     - CI row ``bw_light`` (3.08 GHz at ss_hot, at least 3 GHz) at every corner; ``make light-range``
+       (``doc/runs/light_range.txt``).
+   * - 20
+     - The drawn core gives the dummy's nets more wiring capacitance than the main stage's (INR to OUTR 9.6 fF
+       against 3.9 fF), so a supply signal no longer reaches both sides alike and the differential supply
+       rejection at tt falls to 9.8 dB at 3.6 GHz (29.5 dB worst on the schematic).
+     - Low
+     - No fix: the main stage's nets keep the shortest tracks for the bandwidth, and the specification bounds no
+       supply rejection. The figure is stated in the datasheet.
+     - ``make supply-rejection`` (``doc/runs/supply_rejection.txt``, extracted core and schematic).
