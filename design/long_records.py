@@ -98,9 +98,11 @@ def deck(title, stop, noisy):
     noise_source = ""
     if noisy:
         # the noise is a current into iin, where the model's own noise sources sit
-        noise_source = ("anoise %i([0 iin]) noise_source\n"
+        # filesource drives a voltage that a 1 S source turns into current: its own current output came out wrong
+        noise_source = ("anoise %v([noise_volts]) noise_source\n"
                         ".model noise_source filesource (file=\"noise.txt\" amploffset=[0] amplscale=[1] "
-                        "timeoffset=0 timescale=1 timerelative=false amplstep=false)\n")
+                        "timeoffset=0 timescale=1 timerelative=false amplstep=false)\n"
+                        "gnoise 0 iin noise_volts 0 1\n")
     return f"""HAIRO long record on the model: {title}
 .control
 pre_osdi hairo_rx.osdi

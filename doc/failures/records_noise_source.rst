@@ -1,0 +1,11 @@
+Noise current of the long records too small
+===========================================
+
+The first long records on the model drove the seeded noise record into ``iin`` from an XSPICE ``filesource`` with
+a current output (``%i``). Its current came out some hundred thousand times smaller than the file and smoothed, so the
+records showed an output noise of 0.5 to 0.9 mV rms where the model's own ``.noise`` gives more, and sensitivities
+of 8 to 16 uA that were too good. A 20 ns run of the same source into 1 kOhm showed the gap.
+
+The source now drives a voltage (``%v``) that a 1 S transconductance turns into the current at ``iin``; the same
+20 ns run then follows the file to 4e-14 A. A 1.2 us noise-only run at ff_hot gives an output density within 6% of
+the model's ``.noise`` from 50 MHz to 5 GHz. ``doc/runs/long_records.txt`` was made again after the fix.
