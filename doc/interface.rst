@@ -94,8 +94,8 @@ the supply.
      - 16.9
 
 Under DC light the sink in triode loads the input. The ``ac`` and ``noise`` benches repeated under DC light give the
-figures below. At ss_hot and 340 uA the bandwidth falls below the specification's 3 GHz, which the bandwidth row
-judges with no light only (see ``doc/failures/light_sink_triode.rst``). The photocurrent's own shot noise is not
+figures below. At ss_hot and 340 uA the bandwidth falls below the specification's 3 GHz. The bandwidth row judges it
+with no light, and the project row ``bw_light`` at 200 uA (see ``doc/failures/light_sink_triode.rst``). The photocurrent's own shot noise is not
 modelled.
 
 .. list-table:: Receiver under DC light, ``make light-range`` (``doc/runs/light_range.txt``), extracted core

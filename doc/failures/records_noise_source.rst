@@ -8,4 +8,10 @@ of 8 to 16 uA that were too good. A 20 ns run of the same source into 1 kOhm sho
 
 The source now drives a voltage (``%v``) that a 1 S transconductance turns into the current at ``iin``; the same
 20 ns run then follows the file to 4e-14 A. A 1.2 us noise-only run at ff_hot gives an output density within 6% of
-the model's ``.noise`` from 50 MHz to 5 GHz. ``doc/runs/long_records.txt`` was made again after the fix.
+the model's ``.noise`` from 50 MHz to 5 GHz.
+
+The next records showed 2.1 to 3.0 mV rms at the output, twice the 0.94 mV that the model's ``.noise`` gives from
+150 kHz to 20 GHz at ff_hot. The excess lay below 50 MHz. The operating point took the noise record's first sample
+(about 10 uA) as DC light, and the cancellation loop then released it with its time constant of about 0.6 us over
+the record. The noise record is now faded in over its first nanosecond, and the same 1.2 us run at ff_hot gives
+0.94 mV rms. ``doc/runs/long_records.txt`` was made again after both fixes.
