@@ -28,7 +28,7 @@ UNIT_INTERVAL = prbs.UNIT_INTERVAL
 START = prbs.START
 BITS = (1 << 15) - 1
 AMPLITUDE = 100e-6
-SENSITIVITY_AMPLITUDES = [6e-6, 8e-6, 10e-6, 12e-6, 16e-6, 20e-6, 24e-6, 32e-6, 48e-6]
+SENSITIVITY_AMPLITUDES = [8e-6, 12e-6, 16e-6, 24e-6, 32e-6, 48e-6, 64e-6, 80e-6, 100e-6]
 RUNS = [72, 1000, 4000]
 SETTLE_BITS = 1016
 AFTER_BITS = 100
@@ -36,6 +36,7 @@ SKIPPED = 64
 SEED = 20261223
 STEP = 5e-12
 NOISE_TOP_HZ = 20e9
+RAMP = 1e-9
 FOLDER = ROOT / "build" / "records"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.MULTILINE)
 
@@ -84,7 +85,10 @@ def noise_waveform(duration, parameters, seed, step=STEP, top=NOISE_TOP_HZ):
     amplitude[freq > top] = 0.0
     rng = np.random.default_rng(seed)
     spectrum = amplitude * (rng.normal(size=len(freq)) + 1j * rng.normal(size=len(freq))) / np.sqrt(2)
-    return np.arange(count) * step, np.fft.irfft(spectrum, n=count)
+    time = np.arange(count) * step
+    # faded in over the first nanosecond: the operating point would take the first sample as DC light, and the
+    # loop would then spend microseconds releasing it
+    return time, np.fft.irfft(spectrum, n=count) * np.minimum(time / RAMP, 1.0)
 
 
 def noise_rms(parameters, low, high=NOISE_TOP_HZ):
@@ -192,7 +196,7 @@ def pattern_record(corner_folder, fitted, bits):
     for high in SENSITIVITY_AMPLITUDES:
         scaled = clean * (high / AMPLITUDE) + noise_out
         centre = vertical_eye(time, clean, bits, UNIT_INTERVAL, START, skipped=SKIPPED)[1]
-        quality = ber.bathtub(time, scaled, bits, UNIT_INTERVAL, START, centre, skipped=SKIPPED, steps=21)[1]
+        quality = ber.bathtub(time, scaled, bits, UNIT_INTERVAL, START, centre, skipped=SKIPPED)[1]
         qualities.append(float(quality.max()))
     result["sensitivity_q"] = list(zip(SENSITIVITY_AMPLITUDES, qualities))
     result["sensitivity_ua"] = ber.sensitivity(SENSITIVITY_AMPLITUDES, qualities) * 1e6
