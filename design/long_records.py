@@ -293,7 +293,7 @@ def report(results, command):
         lines.append(f"sensitivity_ua_pp_at_1e-12 = {pattern['sensitivity_ua']:.2f}")
         lines.append(f"wander (settled swing {result['wander'][0]['swing_mv']:.2f} mV, settled eye "
                      f"{result['wander'][0]['eye_settled_mv']:.2f} mV; run bits, drift in % of the swing, "
-                     "first-order high-pass in %, eye over the 100 bits after the run in mV):")
+                     "first-order high-pass in %, eye about zero over the 100 bits after the run in mV):")
         for row in result["wander"]:
             lines.append(f"  {row['run']:5d} {row['drift_pct']:7.2f} {row['expected_pct']:7.2f} "
                          f"{row['eye_after_mv']:7.2f}")

@@ -81,8 +81,9 @@ against the run's own final value, so a receiver that starts in a wrong state fa
 (100 fF and 20 Ohm) has no junction of its own: with light and no supply the input node rises to 5.4 to 5.8 V until
 the sinks turn on during the ramp, where a real photodiode would clamp it at its forward voltage.
 
-The whole of `.ci/run` on a fresh clone, with an empty HOME, took 260 s of wall time on 8 cores, of which the
-simulations of `signoff run signoff/hairo.toml` took 225 s.
+The whole of `.ci/run` on a fresh clone, with an empty HOME, took 203 s of wall time on 8 cores, of which the
+simulations of `signoff run signoff/hairo.toml` took 159 s and its two faults 15 s. Each configuration ends
+`SIGNOFF PASS`. The figures above and the datasheet's table come from that run.
 
 The full table of every row with its minimum, typical and maximum over the corners is in the datasheet,
 [`doc/datasheet.md`](doc/datasheet.md), which `make datasheet` writes from the `spec/values.csv` of the last
@@ -124,7 +125,8 @@ catches it at every corner (1.7 to 2.6 GHz against 3 GHz).
 
 The records too long for CI run on the model: `make records` writes `doc/runs/long_records.txt` (PRBS15 with the
 model's noise for the eye, the bathtub and the sensitivity at a bit error ratio of 1e-12, and baseline wander under
-long runs of equal bits), summarised in the datasheet.
+long runs of equal bits), summarised in the datasheet. The sensitivity at a bit error ratio of 1e-12 is 17.2 to
+22.1 uA peak-to-peak over the corners (worst at ff_hot, model), and a run of 1000 equal bits halves the eye.
 
 ### Drawn core
 

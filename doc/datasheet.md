@@ -103,14 +103,17 @@ mismatch alone. Worst at names the point whose figure lies nearest its limit. A 
 | `loop_flow` | Low cut-off at 0 and 200 uA of DC photocurrent | all corners, ipd_dc = 200u | <= 1 | 0.281 | 0.486 | 0.694 | MHz | ff_cold | met | extracted core | `signoff run signoff/hairo.toml` |
 | `offset` | Buffer output offset, differential, untrimmed, mean +- 3 sigma | tt, mean +- 3 sigma of 40 samples | -10 to 10 | -4.63 | not run | 5.22 | mV | tt, mean + 3 sigma | met | extracted core | `signoff run signoff/hairo.toml` |
 | `power` | Supply power, no light | tt | <= 5 | 3.50 | 3.50 | 3.50 | mW | tt | met | extracted core | `signoff run signoff/hairo.toml` |
-| `model_bw` | Model bandwidth against the transistors with the extracted core, magnitude of the error | not run | <= 10 | open | open | open | % | open | open: the Verilog-A model and its fit are not built yet, so the row has no bench | model | `signoff run signoff/hairo.toml` |
+| `model_bw` | Model bandwidth against the transistors with the extracted core, magnitude of the error | all corners | <= 10 | 0.359 | 0.359 | 0.781 | % | ff_cold | met | model | `signoff run signoff/hairo.toml` |
 | `postamp_bw` | Post-amplifier bandwidth from the input stage outputs to the buffer inputs | all corners | >= 6 | 6.99 | 7.77 | 8.43 | GHz | ss_hot | met | extracted core | `signoff run signoff/hairo.toml` |
+| `bw_light` | -3 dB bandwidth under 200 uA of DC light, the top of the range at which the cancellation loop is judged | all corners, ipd_dc = 200u | >= 3 | 3.08 | 3.58 | 3.89 | GHz | ss_hot | met | extracted core | `signoff run signoff/hairo.toml` |
 | `loop_filter` | Sense filter pole over the cancellation loop crossover, lowest where rhigh is highest (ss_cold) | all corners, ipd_dc = 0 | >= 5 | 11.0 | 28.1 | 62.7 | - | ff_cold | met | extracted core | `signoff run signoff/hairo.toml` |
 | `loop_filter` | Sense filter pole over the cancellation loop crossover, lowest where rhigh is highest (ss_cold) | all corners, ipd_dc = 200u | >= 5 | 6.81 | 16.2 | 35.2 | - | ff_cold | met | extracted core | `signoff run signoff/hairo.toml` |
 | `powerup_settled` | Largest \|v(outp, outn)\| from 6 us to the end of the 20 us power-up run, under DC light | all corners, ipd_dc = 0 | <= 10 | 0.0830 | 0.101 | 0.428 | mV | ss_hot | met | extracted core | `signoff run signoff/hairo.toml` |
 | `powerup_settled` | Largest \|v(outp, outn)\| from 6 us to the end of the 20 us power-up run, under DC light | all corners, ipd_dc = 200u | <= 10 | 0.193 | 0.219 | 1.03 | mV | ss_hot | met | extracted core | `signoff run signoff/hairo.toml` |
 | `powerup_ctl_rail` | Cancellation OTA output (ctl) at the end of the power-up run, distance to the nearer rail | all corners, ipd_dc = 0 | >= 100 | 361 | 435 | 507 | mV | ff_hot | met | extracted core | `signoff run signoff/hairo.toml` |
 | `powerup_ctl_rail` | Cancellation OTA output (ctl) at the end of the power-up run, distance to the nearer rail | all corners, ipd_dc = 200u | >= 100 | 288 | 506 | 651 | mV | ss_hot | met | extracted core | `signoff run signoff/hairo.toml` |
+| `model_zt` | Transimpedance at 100 MHz of the Verilog-A model fitted at the corner | all corners | >= 50 | 55.6 | 57.2 | 59.7 | dBOhm | ff_hot | met | model | `signoff run signoff/hairo.toml` |
+| `model_bandwidth` | -3 dB bandwidth of the Verilog-A model fitted at the corner | all corners | >= 3 | 3.15 | 3.58 | 3.87 | GHz | ss_hot | met | model | `signoff run signoff/hairo.toml` |
 | `m2_saturated` | V_DS - V_dsat of the level shifter M2, which a supply-referred V(IN) would squeeze at 1.32 V | all corners | >= 50 | 157 | 223 | 275 | mV | ff_hot | met | schematic | `signoff run signoff/hairo_op.toml` |
 | `m4_saturated` | V_DS - V_dsat of the input sink M4 | all corners | >= 0 | 35.6 | 180 | 324 | mV | ss_cold | met | schematic | `signoff run signoff/hairo_op.toml` |
 | `booster_current` | Booster current I(M3), budgeted at 150 uA, which a VB2 fighting the booster would raise | all corners | <= 250 | 137 | 170 | 212 | uA | ff_hot | met | schematic | `signoff run signoff/hairo_op.toml` |
@@ -122,8 +125,6 @@ Other open items, from `signoff/pending`:
 
 | Item | Reason |
 |---|---|
-| `model` | model/hairo_rx.va and model/fit.py are not built yet |
-| `model_fault` | the circuit fault that must move a model figure comes with the model |
 | `bw_margin` | 3.17 GHz at ss_hot with the extracted core (row bw, limit 3 GHz, met) against the 3.6 GHz margin set for the drawn core; the schematic gave 3.84 GHz; three recorded layout attempts (2.97, 3.05, 3.17 GHz) and a fourth reverted (3.16 GHz) in doc/failures/extracted_bandwidth.rst |
 | `bw_stretch` | stretch row, printed and not gating: 3.17 GHz at ss_hot with the extracted core against 4 GHz (every other corner 3.56 to 3.90 GHz) |
 
@@ -158,16 +159,96 @@ Layout of the input stage and its dummy, drawn by `layout/plot.py` from `build/g
 
 ## Interface figures
 
-The interface figures are not recorded yet.
+The figures below are design-time runs on the transistors with the input stage extracted, made by `make interface`
+through `signoff sim` on `design/interface.toml`. `doc/interface.rst` describes each method and gives every corner,
+and each record in `doc/runs` names the command that made it.
+
+| Figure | Conditions | Value | Record |
+|---|---|---|---|
+| DC light over which the offset stays within +-10 mV | tt / ss_cold / ss_hot / ff_cold / ff_hot | 610 / 378 / 350 / 801 / 825 uA | `doc/runs/light_range.txt` |
+| Bandwidth under DC light | ss_hot, 0 / 200 / 340 uA | 3.17 / 3.08 / 2.92 GHz | `doc/runs/light_range.txt` |
+| Output common mode, at rest | ss_cold to ff_hot | 0.25 to 0.56 V (0.40 V at tt) | `doc/runs/output_swing.txt` |
+| Single-ended swing at 1 dB compression | every corner | at least 204 mV pp (ss_hot, `outp`) | `doc/runs/output_swing.txt` |
+| Differential supply rejection, 10 MHz to 5 GHz | tt, no mismatch | at least 9.8 dB (at 3.6 GHz); 30.3 dB at 100 MHz | `doc/runs/supply_rejection.txt` |
+| Eye at 500 uA / 1 mA peak-to-peak | tt | 338 / 562 mV | `doc/runs/overload_eye.txt` |
+| Eye at 500 uA / 1 mA peak-to-peak | ss_cold | 374 / 531 mV, centre at 24 mV at 1 mA | `doc/runs/overload_eye.txt` |
+
+The cancellation sink leaves saturation at 94 uA of DC light at ss_hot and loads the input from there on, so the
+bandwidth falls with the light. It is held at 3 GHz or more up to 200 uA at every corner by the row `bw_light`, and
+falls below 3 GHz between 200 and 340 uA at ss_hot. The loop itself keeps the offset nulled until its OTA output
+reaches the supply.
+
+The supply rejection of the drawn core is lower than the schematic's above 2 GHz (29.5 dB worst on the schematic).
+The dummy stage's nets carry more wiring capacitance than the main stage's, because the main stage's nets were
+given the shortest tracks, so a supply signal no longer reaches both sides alike.
 
 ## Long records
 
-The long records are not recorded yet.
+The records too long for CI run on the Verilog-A model, fitted at each corner by the `model` bench (model). `make
+records` drives it with a 5 Gb/s PRBS15 photocurrent (32767 bits, 100 uA peak-to-peak, 30 ps edges, starting at the
+pattern's mean) and adds the model's own input noise density as a seeded Gaussian current at `iin`, cut at
+20 GHz. Q is the distance between the means of the sampled ones and zeros over the sum of their standard
+deviations, and the bit error ratio is erfc(Q / sqrt 2) / 2. The sensitivity is the peak-to-peak current at which
+the best Q reaches 7.03 (a bit error ratio of 1e-12), found by scaling the noiseless record and adding the
+noise-only one, which the linear model allows. The record is `doc/runs/long_records.txt`.
+
+| Corner | Eye with noise (mV) | Output noise (mV rms) | Best Q at 100 uA | Bathtub width at 1e-12 (UI) | Sensitivity at 1e-12 (uA pp) |
+|---|---|---|---|---|---|
+| tt | 63.1 | 0.98 | 30.1 | 0.50 | 19.2 |
+| ss_cold | 73.3 | 1.01 | 30.0 | 0.48 | 17.2 |
+| ss_hot | 65.5 | 1.02 | 32.0 | 0.40 | 19.3 |
+| ff_cold | 84.5 | 1.18 | 27.2 | 0.53 | 17.5 |
+| ff_hot | 52.0 | 0.94 | 28.3 | 0.53 | 22.1 |
+
+The sensitivity is worst at ff_hot, 22.1 uA peak-to-peak, where the transimpedance is lowest. The bathtub is
+narrowest at ss_hot, where the bandwidth is lowest. The model is small-signal, so these figures hold for inputs
+well below the overload levels of the interface figures, and the photocurrent's shot noise is not included.
+
+Baseline wander is shown by runs of equal bits after a settled PRBS7 pattern, without noise. The drift is the
+change of the sampled level over the run as a share of the settled swing, and the eye is taken about zero (the
+threshold of a differential slicer) over the 100 bits after the run.
+
+| Corner | Low cut-off (MHz) | Drift over 72 / 1000 / 4000 bits (%) | Eye after 72 / 1000 / 4000 bits (mV) |
+|---|---|---|---|
+| tt | 0.33 | 0.45 / 9.4 / 17.0 | 67.0 / 32.5 / 6.2 |
+| ss_cold | 0.37 | 0.84 / 11.9 / 20.3 | 77.0 / 35.2 / 5.3 |
+| ss_hot | 0.23 | 0.36 / 6.3 / 12.8 | 69.6 / 36.5 / 9.7 |
+| ff_cold | 0.46 | 0.36 / 14.3 / 22.5 | 89.0 / 37.5 / 3.9 |
+| ff_hot | 0.28 | 0.12 / 8.2 / 14.9 | 56.1 / 28.2 / 6.9 |
+
+After a run of 72 equal bits the eye is within 5% of its settled opening. A run of 1000 bits halves it and one of
+4000 bits nearly closes it, because the cancellation loop takes a long run for DC light, so a line code that bounds
+the run length must be used. The drift is smaller than a first-order high-pass at the low cut-off would give (16.8% over 1000 bits at tt),
+because the loop's response is not first order.
 
 ## Area and power by block
 
-The area and power of each block are not recorded yet.
+Only the input stage is drawn. Its area is the LVS figure of `signoff run signoff/tia_core.toml`, and its wiring
+capacitance the extraction's. The other blocks are schematics with estimated wire loads and have no area yet.
+Power is from `make block-power` at tt, 1.2 V, with no light (extracted core); the cancellation sinks take their
+current from the input stage and are counted there.
+
+| Block | Area (um2) | Current (uA) | Power (mW) |
+|---|---|---|---|
+| `tia_core` | 5981.8 (293.5 fF of wiring) | 1424 | 1.709 |
+| `postamp` | not drawn | 714 | 0.857 |
+| `obuf` | not drawn | 575 | 0.689 |
+| `bias` | not drawn | 81 | 0.097 |
+| `dcoc` | not drawn | 23 | 0.028 |
+| reference input (bench source) | | 100 | 0.120 |
+| total | | 2917 | 3.500 |
 
 ## Departures from the specification
 
-The departures from the specification's description are not recorded yet.
+The specification describes each stage load as a kit rppd resistor with a parallel PMOS current source that carries
+most of the bias. Two loads depart from it, each for a reason shown by a design-time run of a variant that puts most
+of the current in a PMOS source (schematic, `doc/interface.rst`).
+
+- The input stage's loads R_O and R_Y have no PMOS source beside them. The run is made for R_O: a PMOS source
+  carrying 71% of M1's current leaves it 30 mV above V_dsat at ss_cold (8 mV at tt) and triples the capacitance at
+  OUT (38 to 120 fF), so the input stage's bandwidth falls from 4.47 to 0.89 GHz at ss_cold while its input noise
+  density at 100 MHz rises 3% (`make input-pmos-load`, `doc/runs/input_pmos_load.txt`).
+- The post-amplifier's PMOS sources carry 20 uA of each side's current (6% at ss_hot). With 78% in the sources its
+  gain doubles to 4.06, but its bandwidth falls from 6.99 to 1.64 GHz, the receiver's from 3.93 to 1.45 GHz, and the
+  noise density at 100 MHz rises from 22.8 to 24.4 pA/rtHz at ss_hot (`make postamp-pmos-load`,
+  `doc/runs/postamp_pmos_load.txt`).
