@@ -10,10 +10,10 @@ from matplotlib.figure import Figure
 
 from hairo.ac import REFERENCE_HZ, bandwidth, magnitude_db_at
 from hairo.eye import PATTERN, SKIPPED_BITS, vertical_eye
-from hairo.loop import phase_margin, tian_loop_gain
+from hairo.loop import loop_gain, phase_margin
 from hairo.noise import integrated_rms
 from hairo.prbs import read_header
-from hairo.table import MeasurementError, column, read_columns, read_table
+from hairo.table import MeasurementError, read_columns
 
 CONFIG = "signoff/hairo.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -103,25 +103,6 @@ def eye(runs, corners, path, pattern=PATTERN):
     figure.suptitle(f"5 Gb/s PRBS7, 100 uA peak-to-peak, extracted core\n{command('eye')}", fontsize=10)
     figure.tight_layout()
     save(figure, path)
-
-
-def _complex(table, name, path):
-    return column(table, f"re_{name}", path) + 1j * column(table, f"im_{name}", path)
-
-
-def loop_gain(folder):
-    voltage_path, current_path = folder / "loop1.dat", folder / "loop2.dat"
-    voltage_run, current_run = read_table(voltage_path), read_table(current_path)
-    freq = column(voltage_run, "frequency", voltage_path)
-    if not np.array_equal(freq, column(current_run, "frequency", current_path)):
-        raise MeasurementError(f"{folder}: the two probe runs have different frequencies")
-    gain = tian_loop_gain(
-        _complex(voltage_run, "vb1", voltage_path),
-        _complex(voltage_run, "ip1", voltage_path),
-        _complex(current_run, "vb2", current_path),
-        _complex(current_run, "ip2", current_path),
-    )
-    return freq, gain
 
 
 def loop(runs, path, corner="tt"):

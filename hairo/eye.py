@@ -43,13 +43,19 @@ def vertical_eye(time, voltage, bits, unit_interval, start, skipped=SKIPPED_BITS
     return float(best), float(best_delay)
 
 
-def measure(folder, pattern=PATTERN):
+def read_run(folder, pattern=PATTERN):
+    """Time and v(outp, outn) of an eye run, with the bits, unit interval and start of its pattern."""
     time, differential = read_columns(folder / "eye.dat", "time", "vout")
     try:
         bits, unit_interval, start = read_header(pattern)
     except (OSError, ValueError) as error:
         raise MeasurementError(str(error)) from None
-    opening, delay = vertical_eye(time, differential, bits, unit_interval, start)
+    return time, differential, bits, unit_interval, start
+
+
+def measure(folder, pattern=PATTERN):
+    run = read_run(folder, pattern)
+    opening, delay = vertical_eye(*run)
     return {"eye_mv": opening * 1e3, "eye_delay_ps": delay * 1e12}
 
 

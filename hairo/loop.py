@@ -70,18 +70,24 @@ def _complex(table, name, path):
     return column(table, f"re_{name}", path) + 1j * column(table, f"im_{name}", path)
 
 
-def measure(folder):
+def loop_gain(folder):
+    """Frequencies and loop gain from the two Tian probe runs of a loop bench folder."""
     voltage_path, current_path = folder / "loop1.dat", folder / "loop2.dat"
     voltage_run, current_run = read_table(voltage_path), read_table(current_path)
     freq = column(voltage_run, "frequency", voltage_path)
     if not np.array_equal(freq, column(current_run, "frequency", current_path)):
-        raise MeasurementError("the two probe runs have different frequencies")
+        raise MeasurementError(f"{folder}: the two probe runs have different frequencies")
     gain = tian_loop_gain(
         _complex(voltage_run, "vb1", voltage_path),
         _complex(voltage_run, "ip1", voltage_path),
         _complex(current_run, "vb2", current_path),
         _complex(current_run, "ip2", current_path),
     )
+    return freq, gain
+
+
+def measure(folder):
+    freq, gain = loop_gain(folder)
     margin, crossover = phase_margin(freq, gain)
     cutoff = low_cutoff(*read_columns(folder / "closed.dat", "frequency", "zt"))
     filter_freq, filter_gain = read_columns(folder / "filter.dat", "frequency", "sense")

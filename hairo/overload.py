@@ -9,9 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from hairo.eye import SKIPPED_BITS, vertical_eye
-from hairo.prbs import read_header
-from hairo.table import MeasurementError, main_wrapper, read_columns
+from hairo.eye import SKIPPED_BITS, read_run, vertical_eye
+from hairo.table import main_wrapper
 
 PATTERN = Path("design/prbs7_level.inc")
 
@@ -28,13 +27,9 @@ def eye_centre(time, voltage, bits, unit_interval, start, delay, skipped=SKIPPED
 
 
 def measure(folder, pattern=PATTERN):
-    time, differential = read_columns(folder / "eye.dat", "time", "vout")
-    try:
-        bits, unit_interval, start = read_header(pattern)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(str(error)) from None
-    opening, delay = vertical_eye(time, differential, bits, unit_interval, start)
-    centre = eye_centre(time, differential, bits, unit_interval, start, delay)
+    run = read_run(folder, pattern)
+    opening, delay = vertical_eye(*run)
+    centre = eye_centre(*run, delay)
     return {"eye_mv": opening * 1e3, "eye_delay_ps": delay * 1e12, "eye_centre_mv": centre * 1e3}
 
 

@@ -1,4 +1,4 @@
-"""PRBS7 photocurrent pattern for the eye bench, written as an ngspice PWL current source."""
+"""PRBS photocurrent patterns for the eye benches and the long records, written as ngspice PWL current sources."""
 
 import argparse
 import sys
@@ -10,28 +10,25 @@ BITS = 100
 HIGH = 100e-6
 
 
-def prbs7(count, state=0x7F):
-    """Bits of x^7 + x^6 + 1 from a nonzero 7-bit state, the oldest bit first."""
-    if not 0 < state < 128:
-        raise ValueError("state must be a nonzero 7-bit value")
+def lfsr(count, order, state):
+    """Bits of x^order + x^(order - 1) + 1 from a nonzero state, the oldest bit first."""
+    mask = (1 << order) - 1
+    if not 0 < state <= mask:
+        raise ValueError(f"state must be a nonzero {order}-bit value")
     bits = []
     for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) | new) & 0x7F
+        new = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        bits.append((state >> (order - 1)) & 1)
+        state = ((state << 1) | new) & mask
     return bits
+
+
+def prbs7(count, state=0x7F):
+    return lfsr(count, 7, state)
 
 
 def prbs15(count, state=0x7FFF):
-    """Bits of x^15 + x^14 + 1 from a nonzero 15-bit state, the oldest bit first."""
-    if not 0 < state < 1 << 15:
-        raise ValueError("state must be a nonzero 15-bit value")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 14) ^ (state >> 13)) & 1
-        bits.append((state >> 14) & 1)
-        state = ((state << 1) | new) & 0x7FFF
-    return bits
+    return lfsr(count, 15, state)
 
 
 def pwl_points(bits, high=HIGH, unit_interval=UNIT_INTERVAL, edge=EDGE, start=START):
