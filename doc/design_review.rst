@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of the receiver was reviewed before design by reading it against the specification and working concrete
-cases through it. Later readings added the rows from 11 on: 14 to 16 for the drawn core, 17 and 18 for the model and
-the datasheet, and 19 and 20 from the interface runs on the extracted core. Each finding below has
+cases through it. Later readings added the rows from 11 on. Rows 14, 15, 16, 17 and 18 are findings 12, 13, 16, 14 and 15 of
+the review of the drawn core and the model, and rows 19 and 20 come from the interface runs on the extracted core. Each finding below has
 the test or run that now covers it; "CI" means a row of ``signoff/hairo.toml`` or ``signoff/hairo_op.toml`` that
 ``signoff run`` judges at every corner, and ``make design`` or ``make crossings`` means a design-time run whose
 output is kept in ``doc/runs``. The figures of rows 1 to 13 are from the schematic, before the input stage was
@@ -86,7 +86,8 @@ says schematic. Each comes from the run named beside it.
      - A VB2 referred to ground fights the booster over supply and process and pushes I(M3) to 550 uA.
      - High
      - See case 12: the booster is AC-coupled, so its DC current is a mirror current.
-     - CI row ``booster_current`` (at most 250 uA, 190 uA at ff_hot); ``doc/runs/tia_op.txt``.
+     - CI row ``booster_current`` (at most 250 uA; 212 uA at ff_hot in ``signoff run signoff/hairo_op.toml``
+       with the ten-finger M3 of the drawn core); ``doc/runs/tia_op.txt``.
    * - 12
      - The level shifter M2 has no V_DS at 1.32 V: X = Vgs3 is referred to ground and V(IN) to the supply.
      - High
@@ -106,8 +107,10 @@ says schematic. Each comes from the run named beside it.
      - Medium
      - The circuit fault is planted in the post-amplifier, which stays schematic: load ``xr1`` drawn 0.6 um long
        where 6 um is meant (``tests/faults/postamp_load_slip.patch``).
-     - ``signoff run`` faults: caught by row ``postamp_bw`` (5.14 GHz at ss_hot with the extracted core, at least
-       6 GHz; 5.40 GHz on the schematic), which ss_cold and ff_cold also miss.
+     - ``signoff run`` faults, every one with the core extracted: this fault is caught by row ``postamp_bw``
+       (5.14 GHz at ss_hot, at least 6 GHz; 5.40 GHz on the schematic), which ss_cold and ff_cold also miss; the
+       model's fault of row 17 by ``model_bandwidth``; the layout fault (``tests/faults/m1_gate_on_dummy_net.patch``,
+       the GDS remade) by LVS in ``signoff run signoff/tia_core.toml``.
    * - 15
      - The ``op`` bench probes devices inside the input stage, which its extraction renumbers, so the five headroom
        rows would void their runs once the core is drawn.
@@ -117,10 +120,14 @@ says schematic. Each comes from the run named beside it.
      - Rows ``m2_saturated``, ``m4_saturated``, ``booster_current``, ``postamp_tail_saturated`` and
        ``buffer_sink_saturated`` at every corner (``signoff run signoff/hairo_op.toml``).
    * - 16
-     - A start-up row bounded by the run's own final value passes a receiver stuck in a wrong state.
+     - Booster stability was held only by the project's own rows, and a start-up row bounded by the run's own final
+       value passes a receiver stuck in a wrong state.
      - Medium
-     - The power-up rows bound the differential output against zero and the OTA output against the rails.
-     - CI rows ``powerup_settled`` (1.03 mV at ss_hot and 200 uA, at most 10 mV) and ``powerup_ctl_rail`` (288 mV at
+     - The lock now holds the step rows ``step_out_overshoot``, ``step_out_ringing`` and ``step_in_ringing``, which
+       ``signoff/hairo.toml`` no longer repeats. The power-up rows bound the differential output against zero and
+       the OTA output against the rails.
+     - Locked rows ``step_out_overshoot`` (8.93% at ff_cold, at most 15%), ``step_out_ringing`` (0.48%, at most 3%)
+       and ``step_in_ringing`` (6.79%, at most 10%) at every corner. CI rows ``powerup_settled`` (1.03 mV at ss_hot and 200 uA, at most 10 mV) and ``powerup_ctl_rail`` (288 mV at
        ss_hot and 200 uA, at least 100 mV) at every corner, at 0 and 200 uA. With the post-amplifier fault of row 14
        the loop ends pinned at ground and the two figures are 155.6 mV and 10.6 mV at tt (``signoff sim signoff/hairo.toml
        powerup --corner tt`` on a patched copy, extracted core).

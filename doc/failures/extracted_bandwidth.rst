@@ -15,10 +15,11 @@ Attempts, each judged by ``signoff sim signoff/hairo.toml ac --corner ss_hot`` o
    the dummy's nets: 3.169 GHz, the drawing that stands.
 4. The M3 row drawn with its gates above, nearer the G3 track: 3.162 GHz, no gain, taken back.
 
-For the analysis the extracted netlist was simulated with its wiring capacitance removed (3.80 GHz against 3.93 GHz
-on the schematic without wire loads), so most of the loss is wiring, not the changed devices. About 6% of the
-bandwidth is the coupling between the main stage's nets and the dummy's, which the common-centroid interleaving
-brings close. Raising R_Y by 20%, which also raises the booster gain, gave 3.35 GHz and 57.5 dBOhm in the same
-experiment; it needs the vb2 replica resistor scaled with it and every stability and headroom row rechecked, and
+For the analysis, copies of the ``ac`` run's deck at ss_hot with edited extracted netlists were simulated with
+ngspice outside signoff, and those runs are not kept. With the wiring capacitance removed the extraction gives
+3.80 GHz against 3.93 GHz on the schematic without wire loads, so most of the loss is wiring, not the changed
+devices. About 6% of the bandwidth is the coupling between the main stage's nets and the dummy's, which the
+common-centroid interleaving brings close. Raising R_Y by 20%, which also raises the booster gain, gave 3.35 GHz
+and 57.5 dBOhm in the same kind of run (extracted core). It needs the vb2 replica resistor scaled with it and every stability and headroom row rechecked, and
 is not taken. The bandwidth row stays met at 3.17 GHz; the 3.6 GHz margin stands in ``signoff/pending`` as
 ``bw_margin``.

@@ -15,3 +15,7 @@ The next records showed 2.1 to 3.0 mV rms at the output, twice the 0.94 mV that 
 (about 10 uA) as DC light, and the cancellation loop then released it with its time constant of about 0.6 us over
 the record. The noise record is now faded in over its first nanosecond, and the same 1.2 us run at ff_hot gives
 0.94 mV rms. ``doc/runs/long_records.txt`` was made again after both fixes.
+
+While the noise was still too large, the sensitivity sweep of 6 to 48 uA did not reach Q = 7.03 at ss_hot and the
+record stopped with an error. The sweep now runs from 8 to 100 uA. The sensitivity's Q had also been taken on 21
+sampling phases against the bathtub's 41, and both now use the same 41.

@@ -2,7 +2,8 @@
 
 HAIRO is an inductorless optical receiver front end for short-reach optical links, on IHP SG13G2 with the 1.2 V
 `sg13_lv` MOS devices only. It turns a photodiode current into a differential voltage with 55 to 60 dBOhm of
-transimpedance and 3.2 to 3.9 GHz of bandwidth (extracted core, see the results below) from one supply of 1.08 to 1.32 V, over -20 to 85 C.
+transimpedance and 3.2 to 3.9 GHz of bandwidth (extracted core, see the results below) from one supply of 1.08 to
+1.32 V, over -20 to 85 C.
 
 The input stage is a common-gate feedforward transimpedance amplifier. A level-shifting NMOS (M2) senses the input
 as a common-gate device and feeds a common-source booster (M3) that drives the gate of the common-gate input device
@@ -62,8 +63,8 @@ tt where a row has samples. The worst corner is the one that gave the figure.
 | Model transimpedance at 100 MHz (project row) | >= 50 dBOhm | 55.5 dBOhm | ff_hot | model | `signoff run signoff/hairo.toml` |
 | Model bandwidth (project row) | >= 3 GHz | 3.15 GHz | ss_hot | model | `signoff run signoff/hairo.toml` |
 
-Drawing the core cost bandwidth: 3.84 GHz at ss_hot on the schematic with estimated wire loads, 3.17 GHz with the
-core extracted (every other corner 3.56 to 3.90 GHz). The row's limit of 3 GHz is met; the 3.6 GHz margin set for
+Drawing the core cost bandwidth: 3.84 GHz at ss_hot on the schematic with estimated wire loads (`signoff run
+signoff/hairo.toml` before `tia_core` had its layout), 3.17 GHz with the core extracted (every other corner 3.56 to 3.90 GHz). The row's limit of 3 GHz is met; the 3.6 GHz margin set for
 the drawn core is not, and stands in `signoff/pending` as `bw_margin` with the three layout attempts recorded in
 `doc/failures/extracted_bandwidth.rst`. The bandwidth stretch row (4 GHz) is missed at ss_hot for the same reason;
 the noise stretch row (1.5 uA) is met at every corner with the core extracted. The project's own rows are listed in
@@ -75,7 +76,8 @@ stage, which its extraction renumbers, and a capacitance-only extraction leaves 
 schematic.
 
 The power-up bench ramps the supply and the 100 uA reference from zero in 1 us under 0 or 200 uA of DC light and
-runs for 20 us. Its output is judged from 6 us on, because the slowest case (ss_hot, 200 uA, schematic) stays
+runs for 20 us. Its output is judged from 6 us on, because the slowest case (ss_hot, 200 uA, schematic, `signoff sim signoff/hairo.toml powerup --corner ss_hot
+--schematic`) stays
 within 10 mV from 3.0 us and within 1 mV from 6.1 us. Both rows are bounded against zero and the rails, never
 against the run's own final value, so a receiver that starts in a wrong state fails. Note that the photodiode model
 (100 fF and 20 Ohm) has no junction of its own: with light and no supply the input node rises to 5.4 to 5.8 V until
@@ -121,7 +123,8 @@ and its output impedance holds for loads near 50 fF.
 
 The model's circuit fault, `tests/faults/buffer_bias_leg_width.patch`, draws the buffer's bias leg a tenth as wide.
 The refitted model follows the transistors within 3%, so `model_bw` cannot see it, and the row `model_bandwidth`
-catches it at every corner (1.7 to 2.6 GHz against 3 GHz).
+catches it at every corner (1.7 to 2.6 GHz against 3 GHz, model, `signoff sim signoff/hairo.toml model --corner
+CORNER -j 2` on a patched copy).
 
 The records too long for CI run on the model: `make records` writes `doc/runs/long_records.txt` (PRBS15 with the
 model's noise for the eye, the bathtub and the sensitivity at a bit error ratio of 1e-12, and baseline wander under
@@ -142,7 +145,7 @@ the metal-3 columns, and the dummy's photodiode MIM under the INR column. X, OUT
 nearest their pins, with a free track between them and any other net.
 
 The layout forced these changes into `cells/tia_core.sp`, each with its reason beside the device: M3 in ten 1 um
-fingers (was five 2 um) so that main and dummy interleave; the degeneration, replica and bias resistors in three
+fingers (was nine) so that main and dummy interleave; the degeneration, replica and bias resistors in three
 bends; each load as two halves in parallel, one on either side of the centre line; resistor lengths on the drawing
 grid.
 
@@ -161,7 +164,8 @@ current to v(outa) - v(outr).
 | ff_cold | 4.33 GHz | 53.3 dBOhm | 0.36 dB | extracted core |
 | ff_hot | 4.16 GHz | 51.4 dBOhm | 0.10 dB | extracted core |
 
-On the schematic with its estimated wire loads the same bench gave 4.61 GHz at ss_hot.
+On the schematic with its estimated wire loads the same bench gave 4.61 GHz at ss_hot (`signoff sim
+signoff/tia_core.toml core --corner ss_hot --schematic`, before the layout changes to `cells/tia_core.sp`).
 
 ## Tools
 
