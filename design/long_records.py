@@ -7,7 +7,6 @@ at a bit error ratio of 1e-12, and by long runs of equal bits for the baseline w
 
 import argparse
 import json
-import re
 import shutil
 import subprocess
 import sys
@@ -23,6 +22,8 @@ sys.path.insert(0, str(ROOT))
 from hairo import ber, prbs  # noqa: E402
 from hairo.eye import vertical_eye  # noqa: E402
 from hairo.table import MeasurementError, read_columns  # noqa: E402
+from model.fit import run_deck  # noqa: E402
+from record_sim import parse_figures  # noqa: E402
 
 UNIT_INTERVAL = prbs.UNIT_INTERVAL
 START = prbs.START
@@ -38,7 +39,6 @@ STEP = 5e-12
 NOISE_TOP_HZ = 20e9
 RAMP = 1e-9
 FOLDER = ROOT / "build" / "records"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.MULTILINE)
 
 
 # model of one corner
@@ -58,9 +58,11 @@ def fit_corner(corner, folder):
     fitted = json.loads((folder / "hairo_rx_model.json").read_text())
     figures = {}
     for line in result.stdout.splitlines():
-        match = re.match(rf"^model {corner}: (.*)$", line)
-        if match:
-            figures.update({key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", match.group(1))})
+        if line.startswith(f"model {corner}: "):
+            pairs = parse_figures(line.partition(": ")[2])
+            if pairs is None:
+                raise MeasurementError(f"{folder / 'model_bench.log'}: unreadable figures in {line!r}")
+            figures.update({key: float(value) for key, value in pairs})
     if "flow_mhz" not in figures:
         raise MeasurementError(f"{folder / 'model_bench.log'}: the model bench printed no flow_mhz")
     fitted["figures"] = figures
@@ -155,12 +157,7 @@ def simulate(corner_folder, fitted, name, bits, high, noise=None):
         if time[-1] < stop:
             raise MeasurementError("the noise record is shorter than the pattern")
         np.savetxt(folder / "noise.txt", np.column_stack([time, current]), fmt="%.6e")
-    (folder / "run.sp").write_text(deck(name, stop, noise is not None))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error|timestep too small", result.stdout + result.stderr,
-                                           re.IGNORECASE | re.MULTILINE):
-        raise MeasurementError(f"{folder / 'run.log'}: ngspice fails")
+    run_deck(folder, "run", deck(name, stop, noise is not None))
     time, voltage = read_columns(folder / "out.dat", "time", "vout")
     (folder / "out.dat").unlink()
     return time, voltage
