@@ -83,9 +83,10 @@ against the run's own final value, so a receiver that starts in a wrong state fa
 (100 fF and 20 Ohm) has no junction of its own: with light and no supply the input node rises to 5.4 to 5.8 V until
 the sinks turn on during the ramp, where a real photodiode would clamp it at its forward voltage.
 
-The whole of `.ci/run` on a fresh clone, with an empty HOME, took 203 s of wall time on 8 cores, of which the
-simulations of `signoff run signoff/hairo.toml` took 159 s and its two faults 15 s. Each configuration ends
-`SIGNOFF PASS`. The figures above and the datasheet's table come from that run.
+The whole of `.ci/run` on a fresh clone, with an empty HOME, took 216 s of wall time on 8 cores, of which the
+simulations of `signoff run signoff/hairo.toml` took 177 s and its two faults 12 s. Each configuration ends
+`SIGNOFF PASS`, and the lock check passes. The figures above and the datasheet's table come from that run and an
+earlier one of 203 s, whose values are the same.
 
 The full table of every row with its minimum, typical and maximum over the corners is in the datasheet,
 [`doc/datasheet.md`](doc/datasheet.md), which `make datasheet` writes from the `spec/values.csv` of the last
