@@ -1,7 +1,10 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
-GDS := build/gds/tia_core.gds
+# every block script in layout/ draws the cell of its name; kit.py holds their shared primitives
+LAYOUT_TOOLS := layout/kit.py layout/plot.py
+DRAWN := $(basename $(notdir $(filter-out $(LAYOUT_TOOLS),$(wildcard layout/*.py))))
+GDS := $(DRAWN:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := x_ss_bcs_hot x_ff_hot_low x_ff_bcs_cold_high x_ss_wcs_high
@@ -25,13 +28,16 @@ check: layout test signoff
 
 layout: $(GDS)
 
-$(GDS): layout/tia_core.py
+build/gds/%.gds: layout/%.py layout/kit.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE or KLAYOUT_PYTHON to a Python with the klayout module"; exit 1; }
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/tia_core.py $@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/$*.py $@
 
-# the layout picture in the README, drawn from the GDS by layout/plot.py
+# the layout pictures in the README, drawn from the GDS by layout/plot.py
 plot: $(GDS)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/tia_core_layout.png
+	@for cell in $(DRAWN); do \
+	    KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/plot.py \
+	        build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # the datasheet from the last signoff run of each configuration, and its curves from single-corner runs
 # matplotlib goes into the venv here and never in CI
@@ -131,8 +137,8 @@ supply-rejection: interface-configs
 	$(RECORD) doc/runs/supply_rejection.txt --target $@ \
 	    --note "Rejection: -20 log10 |v(outp, outn) / v(vdd)| with 1 V of AC on vdd and no light, worst over 10 MHz to 5 GHz." \
 	    --note "cm_100mhz_db is the common-mode output over v(vdd) at 100 MHz. No mismatch is drawn." \
-	    --sim "design/interface.toml supply --corner tt" \
-	    --sim "design/interface.toml supply --corner tt --schematic"
+	    --sim "signoff/hairo.toml supply --corner tt" \
+	    --sim "signoff/hairo.toml supply --corner tt --schematic"
 
 overload-eye: interface-configs
 	$(RECORD) doc/runs/overload_eye.txt --target $@ \

@@ -1,4 +1,8 @@
-"""Supply rejection of the differential output, v(vdd) over v(outp, outn), over a band and at spot frequencies."""
+"""Supply rejection of the differential output, v(vdd) over v(outp, outn), over a band and at spot frequencies.
+
+The input-referred figure is the supply gain over the transimpedance at the same frequency, the photocurrent that
+would give the same output.
+"""
 
 import sys
 
@@ -33,14 +37,26 @@ def worst_rejection(freq, gain, band=BAND_HZ):
     return float(rejection[index]), float(points[index])
 
 
+def worst_input_referred(freq, gain, zt, band=BAND_HZ):
+    """Largest supply gain over transimpedance across the band, in A per V, with its frequency."""
+    if len(zt) != len(gain):
+        raise MeasurementError("supply gain and transimpedance differ in length")
+    if np.any(zt <= 0):
+        raise MeasurementError("transimpedance is not positive")
+    worst, at = worst_rejection(freq, gain / zt, band)
+    return 10 ** (-worst / 20), at
+
+
 def spot_name(freq):
     return f"psrr_{freq / 1e6:g}mhz_db".replace(".", "p")
 
 
 def measure(folder):
-    freq, differential, common = read_columns(folder / "supply.dat", "frequency", "differential", "common")
+    freq, differential, common, zt = read_columns(folder / "supply.dat", "frequency", "differential", "common", "zt")
     worst, worst_freq = worst_rejection(freq, differential)
-    figures = {"psrr_worst_db": worst, "psrr_worst_ghz": worst_freq / 1e9}
+    input_referred, input_freq = worst_input_referred(freq, differential, zt)
+    figures = {"psrr_worst_db": worst, "psrr_worst_ghz": worst_freq / 1e9,
+               "input_ua_per_v": input_referred * 1e6, "input_worst_ghz": input_freq / 1e9}
     for spot in SPOT_HZ:
         figures[spot_name(spot)] = -magnitude_db_at(freq, differential, spot)
     figures["cm_100mhz_db"] = magnitude_db_at(freq, common, 100e6)

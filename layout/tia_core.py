@@ -3,25 +3,9 @@
 Usage: $PYTHON_EXE layout/tia_core.py OUT.gds
 """
 
-import os
 import sys
-import tempfile
 
-# the PCell library writes and deletes helper files while loading, so parallel builds each need their own folder
-tempfile.tempdir = tempfile.mkdtemp()
-KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path += [os.path.join(KLAYOUT, "python"), os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-GRID = 0.005
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0),
-}
-LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+from kit import LAYERS, Drawing, main, pya, size, snap
 
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.6
@@ -30,53 +14,6 @@ TRACK_SPACE = 0.4
 UNIT_GAP = 0.6
 RESISTOR_GAP = 0.8
 COLUMN_WIDTH = 0.3
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def size(value):
-    return f"{snap(value):.3f}u"
-
-
-class Drawing:
-    def __init__(self, name):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell(name)
-        self.cells = {}
-
-    def box(self, layer, x1, y1, x2, y2):
-        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
-
-    def pcell(self, name, params, x, y, rotation=0):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
-        cell = self.cells[key]
-        transform = pya.DCplxTrans(1, rotation, False, pya.DVector(snap(x), snap(y)))
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), transform))
-        return cell.dbbox().transformed(transform)
-
-    def bbox(self, name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
-        return self.cells[key].dbbox()
-
-    def via(self, bottom, top, x, y, columns=1, rows=1):
-        params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
-        return self.pcell("via_stack", params, x, y)
-
-    def label(self, layer, text, x, y):
-        index = self.layout.layer(*LABELS[layer])
-        self.top.shapes(index).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
-
-    def write(self, path):
-        self.layout.write(path)
 
 
 # routing channels between rows
@@ -359,10 +296,6 @@ def stage_pair(fingers, finger_width, main, dummy):
             nmos(half, finger_width, *main, flip=True), nmos(half, finger_width, *dummy, flip=True)]
 
 
-def mim_size(capacitor):
-    return capacitor["w"]
-
-
 def build():
     drawing = Drawing("tia_core")
     channels = [Channel(f"ch{index}") for index in range(8)]
@@ -517,31 +450,13 @@ def build():
         drawing.label(layer, net, x, y)
 
     # substrate ring, joined to the vss track at both sides
-    outline = drawing.top.dbbox()
-    x0, y0 = snap(outline.left - 2.0), snap(outline.bottom - 2.0)
-    x1, y1 = snap(outline.right + 2.0), snap(outline.top + 2.0)
-    drawing.pcell("ptap1", {"w": size(x1 - x0), "l": "1u"}, x0, y0)
-    drawing.pcell("ptap1", {"w": size(x1 - x0), "l": "1u"}, x0, y1 - 1.0)
-    drawing.pcell("ptap1", {"w": "1u", "l": size(y1 - y0 - 3.0)}, x0, y0 + 1.5)
-    drawing.pcell("ptap1", {"w": "1u", "l": size(y1 - y0 - 3.0)}, x1 - 1.0, y0 + 1.5)
-    for box in ((x0, y0, x1, y0 + 1.0), (x0, y1 - 1.0, x1, y1), (x0, y0, x0 + 1.0, y1), (x1 - 1.0, y0, x1, y1)):
-        drawing.box("Metal1", *box)
-    drawing.box("Metal2", x0 + 0.2, vss_y - 0.15, x1 - 0.2, vss_y + 0.15)
-    for x in (x0 + 0.5, x1 - 0.5):
+    ring = drawing.tie_ring()
+    drawing.box("Metal2", ring.left + 0.2, vss_y - 0.15, ring.right - 0.2, vss_y + 0.15)
+    for x in (ring.left + 0.5, ring.right - 0.5):
         drawing.via("Metal1", "Metal2", x, vss_y)
 
-    return drawing, channels, rows, columns, top
-
-
-def main(argv):
-    if len(argv) != 2:
-        print("usage: tia_core.py OUT.gds", file=sys.stderr)
-        return 2
-    drawing = build()[0]
-    os.makedirs(os.path.dirname(os.path.abspath(argv[1])), exist_ok=True)
-    drawing.write(argv[1])
-    return 0
+    return drawing
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main(build, sys.argv))

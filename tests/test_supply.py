@@ -42,6 +42,27 @@ def test_sweep_short_of_the_band_fails():
         supply.worst_rejection(FREQ[FREQ < 4e9], bump(3e9, 0.3)[FREQ < 4e9])
 
 
+def test_input_referred_is_the_supply_gain_over_the_transimpedance():
+    zt = 600.0 / np.sqrt(1 + (FREQ / 3e9) ** 2)
+    gain = np.full_like(FREQ, 0.06)
+    worst, at = supply.worst_input_referred(FREQ, gain, zt)
+    assert worst == pytest.approx(0.06 / (600.0 / np.sqrt(1 + (5 / 3) ** 2)), rel=0.01)
+    assert at == pytest.approx(5e9)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.05), (0.05, 0.2)])
+def test_the_input_referred_worst_follows_the_larger_ratio(first, second):
+    gain = bump(200e6, first) + bump(2e9, second) - 0.01
+    worst, at = supply.worst_input_referred(FREQ, gain, np.full_like(FREQ, 500.0))
+    assert worst == pytest.approx(max(first, second) / 500.0, rel=0.01)
+    assert at == pytest.approx(200e6 if first > second else 2e9, rel=0.03)
+
+
+def test_a_transimpedance_of_zero_fails():
+    with pytest.raises(MeasurementError):
+        supply.worst_input_referred(FREQ, bump(3e9, 0.3), np.zeros_like(FREQ))
+
+
 def test_spot_names():
     assert [supply.spot_name(f) for f in supply.SPOT_HZ] == [
         "psrr_10mhz_db", "psrr_100mhz_db", "psrr_1000mhz_db", "psrr_2500mhz_db", "psrr_5000mhz_db"]
@@ -49,8 +70,9 @@ def test_spot_names():
 
 def test_measure_prints_rejection_in_db(tmp_path, table_writer):
     table_writer(tmp_path / "supply.dat", {"frequency": FREQ, "differential": bump(3e9, 0.3),
-                                           "common": np.full_like(FREQ, 0.5)})
+                                           "common": np.full_like(FREQ, 0.5), "zt": np.full_like(FREQ, 600.0)})
     figures = supply.measure(tmp_path)
+    assert figures["input_ua_per_v"] == pytest.approx(0.3 / 600.0 * 1e6, rel=0.01)
     assert figures["psrr_100mhz_db"] == pytest.approx(40.0, abs=0.01)
     assert figures["psrr_worst_db"] == pytest.approx(10.46, abs=0.05)
     assert figures["psrr_worst_ghz"] == pytest.approx(3.0, rel=0.03)
@@ -63,7 +85,11 @@ def test_broken_run_fails(case):
         supply.measure(CASES / case)
 
 
-def test_missing_column_fails(tmp_path, table_writer):
-    table_writer(tmp_path / "supply.dat", {"frequency": FREQ, "differential": bump(3e9, 0.3)})
+@pytest.mark.parametrize("dropped", ["common", "zt"])
+def test_missing_column_fails(tmp_path, table_writer, dropped):
+    columns = {"frequency": FREQ, "differential": bump(3e9, 0.3), "common": np.full_like(FREQ, 0.5),
+               "zt": np.full_like(FREQ, 600.0)}
+    del columns[dropped]
+    table_writer(tmp_path / "supply.dat", columns)
     with pytest.raises(MeasurementError):
         supply.measure(tmp_path)
