@@ -12,14 +12,10 @@ xmr pg ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 * loads
 * The sources carry only 20 uA of each side. A larger share would let the resistors grow, but the wider PMOS
 * costs more output pole than it gains.
-xmpd pg pg vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; pmos reference, 20 uA
-xmp1 outn pg vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; 1:1 with xmpd
-xmp2 outp pg vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; matches xmp1
-xr1 vdd outn vss rppd w=2u l=6u ; 810 ohm, gain 2.1 and 0.26 V drop at tt
+xmpd pg pg vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u ; pmos reference, 20 uA, in four fingers so that its halves end the interdigitated row
+xmp1 outn pg vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u ; 1:1 with xmpd, four fingers to interdigitate with xmp2
+xmp2 outp pg vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u ; matches xmp1
+xr1 vdd outn vss rppd w=2u l=6u ; 810 ohm, gain 2.1 and 0.26 V drop at tt, drawn as two parallel 1 um halves
 xr2 vdd outp vss rppd w=2u l=6u ; matches xr1
-
-* wire estimate
-cw_outp outp vss 3f
-cw_outn outn vss 3f
 
 .ends postamp
