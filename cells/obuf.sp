@@ -10,8 +10,4 @@ xmb ib ib vss vss sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 xm3 outp ib vss vss sg13_lv_nmos w=15u l=0.4u ng=15 as=3p ad=3p ps=22u pd=22u ; 15 fingers for 0.3 mA, narrow for low output capacitance
 xm4 outn ib vss vss sg13_lv_nmos w=15u l=0.4u ng=15 as=3p ad=3p ps=22u pd=22u ; matches xm3
 
-* wire estimate
-cw_outp outp vss 3f
-cw_outn outn vss 3f
-
 .ends obuf

@@ -1,0 +1,32 @@
+HAIRO obuf: buffer gain and bandwidth from v(amp_p, amp_n) to v(outp, outn) into the 50 fF loads, in the closed receiver chain
+.include cells/bias.sp
+.include cells/tia_core.sp
+.include cells/postamp.sp
+.include cells/dcoc.sp
+
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* photodiode
+ipd 0 pd dc 0 ac 1
+cpd pd 0 100f
+rpd pd in 20
+
+* receiver chain as in hairo_rx, written out so that the buffer's ports are nets of the deck
+xbias iref ib_core ib_dcoc ib_pa ib_buf vdd 0 bias
+xcore in inr outa outr ib_core vdd 0 tia_core
+xpostamp outa outr amp_p amp_n ib_pa vdd 0 postamp
+xbuffer amp_p amp_n outp outn ib_buf vdd 0 obuf
+xdcoc outp outn in inr ctl ctl ib_dcoc vdd 0 dcoc
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(amp_p) v(amp_n)
+ac dec 50 10meg 100g
+let gain = abs(v(outp) - v(outn)) / abs(v(amp_p) - v(amp_n))
+wrdata buffer.dat gain
+.endc
+.end
