@@ -1,0 +1,16 @@
+Model fit stopped by a singular first matrix
+============================================
+
+With the core, post-amplifier and buffer all extracted, the ``model`` bench fails at ss_hot. ngspice's operating
+point in the fit's transistor ac deck starts from a singular matrix (``Warning: singular matrix: check node
+xdut.xfe.xdcoc.zero``), then converges by dynamic gmin stepping and writes its table. ``model/fit.py`` takes any
+``singular matrix`` line of the log as a failed run, so the bench exits with 1 and rows ``model_bw``, ``model_zt``
+and ``model_bandwidth`` have no figure at ss_hot.
+
+Found by ``signoff sim signoff/hairo.toml model --corner ss_hot``. The other four corners pass (model bandwidth
+within 0.52 to 0.76% of the transistors), and ss_hot passes with either block drawn alone (0.77% with the
+post-amplifier, 0.66% with the buffer). The extracted post-amplifier holds six floating nets, the bodies of its
+load resistors, each tied to ground through 1e15 Ohm by the extraction, as the core's extraction holds four.
+
+Open: the circuit is the same, only the first step of the solve differs. A fix belongs to the fit's deck (an
+operating-point option or a start) or to its log check, neither of which is changed here.
