@@ -1,8 +1,11 @@
 .subckt dcoc senp senn in inr ctl sg ib vdd vss
 
 * sense filters
-xfiltp senp senp_lp vss rhigh w=0.5u l=36u ; 110 kohm, light load on the buffer outputs
-xfiltn senn senn_lp vss rhigh w=0.5u l=36u ; matches xfiltp
+* each filter is drawn as two halves, interleaved with the other's
+xfiltp1 senp senp_mid vss rhigh w=0.5u l=18u ; 110 kohm with xfiltp2, light load on the buffer outputs
+xfiltp2 senp_mid senp_lp vss rhigh w=0.5u l=18u ; second half of xfiltp1
+xfiltn1 senn senn_mid vss rhigh w=0.5u l=18u ; matches xfiltp1
+xfiltn2 senn_mid senn_lp vss rhigh w=0.5u l=18u ; matches xfiltp2
 xholdp senp_lp vss cap_cmim w=9.3u l=9.3u ; 7 MHz pole with the pair gate at tt, 7x the crossover at ff_cold
 xholdn senn_lp vss cap_cmim w=9.3u l=9.3u ; matches xholdp
 
@@ -19,8 +22,8 @@ xinn mirror senn_lp tail tail sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9
 xinp first senp_lp tail tail sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; matches xinn
 
 * mirror load
-xmirror mirror mirror vss vss sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strong inversion keeps its offset share small
-xload first mirror vss vss sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xmirror
+xmirror mirror mirror vss vss sg13_lv_nmos w=2u l=6u ng=2 as=0.38p ad=0.38p ps=2.76u pd=2.76u ; strong inversion keeps its offset share small, two fingers for ABBA with xload
+xload first mirror vss vss sg13_lv_nmos w=2u l=6u ng=2 as=0.38p ad=0.68p ps=2.76u pd=5.36u ; matches xmirror, its fingers outside
 
 * output stage
 xdriver ctl first vss vss sg13_lv_nmos w=8u l=6u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; load current density at 4 uA, no systematic offset
@@ -33,13 +36,13 @@ xmiller zero ctl cap_cmim w=47u l=47u ; 3.3 pF sets the 0.25 MHz crossover at tt
 * the cap on sg shunts the output stage noise above 10 MHz, which would
 * otherwise dominate the sink noise at in
 xquiet sg vss cap_cmim w=26u l=26u ; 1 pF costs about 4 degrees of margin
-xsink in sg sink_source vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 260 uA at 0.25 V drain, ss_cold
+xsink in sg sink_source vss sg13_lv_nmos w=10u l=0.5u ng=4 as=3.4p ad=1.9p ps=22.72u pd=11.52u ; 260 uA at 0.25 V drain, ss_cold, in two halves interleaved with xreplica
 xdegen sink_source vss vss rppd w=2u l=3u ; 420 ohm, gm within 2.5x over the range
 
 * replica sink
-xreplica inr gate replica_source vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matches xsink
+xreplica inr gate replica_source vss sg13_lv_nmos w=10u l=0.5u ng=4 as=3.4p ad=1.9p ps=22.72u pd=11.52u ; matches xsink
 xredegen replica_source vss vss rppd w=2u l=3u ; matches xdegen
-xrediode gate gate diode_source vss sg13_lv_nmos w=1.4u l=0.5u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u ; 70 uA in the replica from 7 uA
+xrediode gate gate diode_source vss sg13_lv_nmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 70 uA in the replica from 7 uA, 1.2 um to match the replica's narrow fingers
 xrediodeg diode_source vss vss rppd w=2u l=32u ; ten times xdegen
 
 .ends dcoc
