@@ -4,23 +4,24 @@
 * The resistor lifts the cascode gate 0.2 V above gn, so every NMOS mirror keeps about 0.2 V on its bottom device
 * without a separate bias branch.
 xrn iref gn vss rppd w=1u l=7.4u ; 2 kohm, 0.2 V at 100 uA
-xmnc0 gn iref n0 vss sg13_lv_nmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; ten 4 um units of 10 uA, moderate inversion
-xmn0 n0 gn vss vss sg13_lv_nmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; matches xmnc0
+xmnc0 gn iref n0 vss sg13_lv_nmos w=40u l=1u ng=10 as=13.6p ad=7.6p ps=86.8u pd=43.8u ; ten 4 um units of 10 uA, moderate inversion, drawn as five two-finger units
+xmn0 n0 gn vss vss sg13_lv_nmos w=40u l=1u ng=10 as=13.6p ad=7.6p ps=86.8u pd=43.8u ; matches xmnc0
 
 * pmos reference
 xmn1 n1 gn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; two units, 20 uA
 xmnc1 cp iref n1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; two units, 20 uA
 xrp gp cp vss rppd w=1u l=30u ; 8 kohm, 0.15 V at 20 uA, same role as xrn
-xmpc0 gp cp p0 vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 16 um keeps vdsat below the 0.15 V across xmp0
-xmp0 p0 gp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; matches xmpc0
+* Every pmos is drawn as two units of two fingers, so the legs sit common-centroid with xmp0.
+xmpc0 gp cp p0 vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u ; 16 um keeps vdsat below the 0.15 V across xmp0
+xmp0 p0 gp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u ; matches xmpc0
 
 * sourced legs
-xmp1 p1 gp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; copy of xmp0, 20 uA
-xmpc1 ib_core cp p1 vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; copy of xmpc0
-xmp2 p2 gp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; copy of xmp0, 20 uA
-xmpc2 ib_pa cp p2 vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; copy of xmpc0
-xmp3 p3 gp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; copy of xmp0, 20 uA
-xmpc3 ib_buf cp p3 vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; copy of xmpc0
+xmp1 p1 gp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u ; copy of xmp0, 20 uA
+xmpc1 ib_core cp p1 vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u ; copy of xmpc0
+xmp2 p2 gp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u ; copy of xmp0, 20 uA
+xmpc2 ib_pa cp p2 vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u ; copy of xmpc0
+xmp3 p3 gp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u ; copy of xmp0, 20 uA
+xmpc3 ib_buf cp p3 vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u ; copy of xmpc0
 
 * sunk leg
 xmn2 n2 gn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 10 uA
