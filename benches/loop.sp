@@ -1,5 +1,9 @@
 HAIRO loop: cancellation loop gain through a Tian probe between ctl and sg, and the closed-loop low cut-off
-.include cells/hairo_rx.sp
+.include cells/bias.sp
+.include cells/tia_core.sp
+.include cells/postamp.sp
+.include cells/obuf.sp
+.include cells/dcoc.sp
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
@@ -9,7 +13,12 @@ ipd 0 pd dc {ipd_dc} ac 0
 cpd pd 0 100f
 rpd pd iin 20
 
-xdut iin outp outn iref ctl sg vdd 0 hairo_fe
+* receiver chain as in hairo_fe, written out so that the sense filter's node is reached in the drawn dcoc
+xbias iref ib_core ib_dcoc ib_pa ib_buf vdd 0 bias
+xcore iin inr outa outr ib_core vdd 0 tia_core
+xpostamp outa outr amp_p amp_n ib_pa vdd 0 postamp
+xbuffer amp_p amp_n outp outn ib_buf vdd 0 obuf
+xdcoc outp outn iin inr ctl sg ib_dcoc vdd 0 dcoc
 cloadp outp 0 50f
 cloadn outn 0 50f
 
@@ -20,7 +29,7 @@ iprobe 0 sg dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(sg) vprobe#branch v(outp) v(outn) v(xdut.xdcoc.senp_lp)
+save v(sg) vprobe#branch v(outp) v(outn) v(xdcoc.senp_lp)
 
 alter @vprobe[acmag] = 1
 ac dec 20 100 1g
@@ -43,7 +52,7 @@ alter @ipd[acmag] = 1
 ac dec 20 1k 1g
 let zt = abs(v(outp) - v(outn))
 wrdata closed.dat zt
-let sense = abs(v(xdut.xdcoc.senp_lp)) / abs(v(outp))
+let sense = abs(v(xdcoc.senp_lp)) / abs(v(outp))
 wrdata filter.dat sense
 .endc
 .end
