@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 # every block script in layout/ draws the cell of its name; kit.py holds their shared primitives
-LAYOUT_TOOLS := layout/kit.py layout/plot.py
+LAYOUT_TOOLS := layout/kit.py layout/plot.py layout/floorplan.py
 DRAWN := $(basename $(notdir $(filter-out $(LAYOUT_TOOLS),$(wildcard layout/*.py))))
 GDS := $(DRAWN:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

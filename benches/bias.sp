@@ -1,4 +1,5 @@
 HAIRO bias: each bias output's current into its own block, in the receiver's chain
+.include cells/hairo_rx.sp
 .include cells/tia_core.sp
 .include cells/postamp.sp
 .include cells/obuf.sp
@@ -21,6 +22,7 @@ xcore in inr outa outr core_ib vdd 0 tia_core
 xpostamp outa outr amp_p amp_n postamp_ib vdd 0 postamp
 xbuffer amp_p amp_n outp outn buffer_ib vdd 0 obuf
 xdcoc outp outn in inr ctl ctl dcoc_ib vdd 0 dcoc
+xwires in inr outa outr amp_p amp_n outp outn ib_core ib_pa ib_buf ib_dcoc 0 hairo_wires
 cloadp outp 0 50f
 cloadn outn 0 50f
 

@@ -1,4 +1,5 @@
 HAIRO loop: cancellation loop gain through a Tian probe between ctl and sg, and the closed-loop low cut-off
+.include cells/hairo_rx.sp
 .include cells/bias.sp
 .include cells/tia_core.sp
 .include cells/postamp.sp
@@ -19,6 +20,7 @@ xcore iin inr outa outr ib_core vdd 0 tia_core
 xpostamp outa outr amp_p amp_n ib_pa vdd 0 postamp
 xbuffer amp_p amp_n outp outn ib_buf vdd 0 obuf
 xdcoc outp outn iin inr ctl sg ib_dcoc vdd 0 dcoc
+xwires iin inr outa outr amp_p amp_n outp outn ib_core ib_pa ib_buf ib_dcoc 0 hairo_wires
 cloadp outp 0 50f
 cloadn outn 0 50f
 

@@ -1,4 +1,5 @@
 HAIRO obuf: buffer gain and bandwidth from v(amp_p, amp_n) to v(outp, outn) into the 50 fF loads, in the closed receiver chain
+.include cells/hairo_rx.sp
 .include cells/bias.sp
 .include cells/tia_core.sp
 .include cells/postamp.sp
@@ -18,6 +19,7 @@ xcore in inr outa outr ib_core vdd 0 tia_core
 xpostamp outa outr amp_p amp_n ib_pa vdd 0 postamp
 xbuffer amp_p amp_n outp outn ib_buf vdd 0 obuf
 xdcoc outp outn in inr ctl ctl ib_dcoc vdd 0 dcoc
+xwires in inr outa outr amp_p amp_n outp outn ib_core ib_pa ib_buf ib_dcoc 0 hairo_wires
 cloadp outp 0 50f
 cloadn outn 0 50f
 

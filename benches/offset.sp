@@ -1,4 +1,5 @@
 HAIRO offset: buffer output offset with no light, and the cancellation sinks' currents
+.include cells/hairo_rx.sp
 .include cells/bias.sp
 .include cells/tia_core.sp
 .include cells/postamp.sp
@@ -20,6 +21,7 @@ xbuffer amp_p amp_n outp outn ib_buf vdd 0 obuf
 vsink iin sink_drain 0
 vreplica inr replica_drain 0
 xdcoc outp outn sink_drain replica_drain ctl ctl ib_dcoc vdd 0 dcoc
+xwires iin inr outa outr amp_p amp_n outp outn ib_core ib_pa ib_buf ib_dcoc 0 hairo_wires
 cloadp outp 0 50f
 cloadn outn 0 50f
 

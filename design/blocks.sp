@@ -1,4 +1,5 @@
 HAIRO blocks: supply current and power of each block with no light
+.include cells/hairo_rx.sp
 .include cells/bias.sp
 .include cells/postamp.sp
 .include cells/obuf.sp
@@ -23,6 +24,7 @@ xcore in inr outa outr ib_core vdd_core 0 tia_core
 xpostamp outa outr amp_p amp_n ib_pa vdd_postamp 0 postamp
 xbuffer amp_p amp_n outp outn ib_buf vdd_buffer 0 obuf
 xdcoc outp outn in inr ctl ctl ib_dcoc vdd_dcoc 0 dcoc
+xwires in inr outa outr amp_p amp_n outp outn ib_core ib_pa ib_buf ib_dcoc 0 hairo_wires
 cloadp outp 0 50f
 cloadn outn 0 50f
 

@@ -449,6 +449,7 @@ def chain(title, header, netlist):
     return f"""HAIRO model fit: {title}
 .include {header}
 .include {netlist}
+.include {ROOT / "cells" / "hairo_rx.sp"}
 
 vdd vdd 0 {{vdd}}
 vsupply vdd supply 0
@@ -467,6 +468,7 @@ xcore core_in inr outa outr ib_core supply 0 tia_core
 xpostamp outa outr amp_p amp_n ib_pa supply 0 postamp
 xbuffer amp_p amp_n outp outn ib_buf supply 0 obuf
 xdcoc outp outn sink_in inr ctl ctl ib_dcoc supply 0 dcoc
+xwires core_in inr outa outr amp_p amp_n outp outn ib_core ib_pa ib_buf ib_dcoc 0 hairo_wires
 cloadp outp 0 {LOAD_CAPACITANCE:g}
 cloadn outn 0 {LOAD_CAPACITANCE:g}
 """
