@@ -109,7 +109,7 @@ says schematic. Each comes from the run named beside it.
        where 6 um is meant (``tests/faults/postamp_load_slip.patch``).
      - ``signoff run`` faults, every one with the core extracted: this fault is caught by row ``postamp_bw``
        (5.14 GHz at ss_hot, at least 6 GHz; 5.40 GHz on the schematic), which ss_cold and ff_cold also miss; the
-       model's fault of row 17 by ``model_bandwidth``; the layout fault (``tests/faults/m1_gate_on_dummy_net.patch``,
+       model's fault of row 17 by ``model_bandwidth``; the layout fault (``tests/faults/m2_gate_on_booster_bias.patch``,
        the GDS remade) by LVS in ``signoff run signoff/tia_core.toml``.
    * - 15
      - The ``op`` bench probes devices inside the input stage, which its extraction renumbers, so the five headroom

@@ -24,7 +24,6 @@ NETS = [
     ("amp_n", [("postamp", "outn"), ("obuf", "inn")]),
     ("outp", [("obuf", "outp"), ("dcoc", "senp")]),
     ("outn", [("obuf", "outn"), ("dcoc", "senn")]),
-    ("ctl", [("dcoc", "ctl"), ("dcoc", "sg")]),
     ("ib_core", [("bias", "ib_core"), ("tia_core", "ib")]),
     ("ib_pa", [("bias", "ib_pa"), ("postamp", "ib")]),
     ("ib_buf", [("bias", "ib_buf"), ("obuf", "ib")]),

@@ -152,7 +152,7 @@ grid.
 
 `signoff run signoff/tia_core.toml` (kind `analog`): zero DRC errors, LVS matched (31 devices and 7 ports), a core
 area of 5981.8 um2 and 293.5 fF of wiring capacitance. The layout fault, the main stage's M1 gates drawn on the
-dummy's net (`tests/faults/m1_gate_on_dummy_net.patch`, applied to `layout/tia_core.py` and the GDS remade), is
+dummy's net (`tests/faults/m2_gate_on_booster_bias.patch`, applied to `layout/tia_core.py` and the GDS remade), is
 caught by LVS. Its `core` bench places `tia_core` in the receiver's own chain, so the cancellation sinks set its
 operating point and the post-amplifier loads it; its one row, `core_bw`, is at least 3 GHz from the photodiode
 current to v(outa) - v(outr).
