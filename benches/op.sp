@@ -6,7 +6,7 @@ op
 let m1_margin = 1000 * (@n.xdut.xfe.xcore.xmain.xm1.nsg13_lv_nmos[vds] - @n.xdut.xfe.xcore.xmain.xm1.nsg13_lv_nmos[vdss])
 let m2_margin = 1000 * (@n.xdut.xfe.xcore.xmain.xm2.nsg13_lv_nmos[vds] - @n.xdut.xfe.xcore.xmain.xm2.nsg13_lv_nmos[vdss])
 let m4_margin = 1000 * (@n.xdut.xfe.xcore.xmain.xm4.nsg13_lv_nmos[vds] - @n.xdut.xfe.xcore.xmain.xm4.nsg13_lv_nmos[vdss])
-let tail_margin = 1000 * (@n.xdut.xfe.xpostamp.xmt.nsg13_lv_nmos[vds] - @n.xdut.xfe.xpostamp.xmt.nsg13_lv_nmos[vdss])
+let tail_margin = 1000 * (@n.xdut.xfe.xpostamp.xmtp.nsg13_lv_nmos[vds] - @n.xdut.xfe.xpostamp.xmtp.nsg13_lv_nmos[vdss])
 let sink_margin = 1000 * (@n.xdut.xfe.xbuffer.xm3.nsg13_lv_nmos[vds] - @n.xdut.xfe.xbuffer.xm3.nsg13_lv_nmos[vdss])
 let i1 = 1e6 * @n.xdut.xfe.xcore.xmain.xm1.nsg13_lv_nmos[ids]
 let i2 = 1e6 * @n.xdut.xfe.xcore.xmain.xm2.nsg13_lv_nmos[ids]
