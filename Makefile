@@ -12,7 +12,7 @@ TYPICAL_BENCHES := ac noise eye power step loop
 PLOT_PYTHON ?= build/venv/bin/python3
 PLOT_RUNS := build/plots/runs
 
-.PHONY: typical check test signoff layout plot model datasheet design crossings records prbs clean interface \
+.PHONY: typical check test signoff layout plot floorplan model datasheet design crossings records prbs clean interface \
 	interface-configs light-range output-swing supply-rejection overload-eye block-power input-pmos-load \
 	postamp-pmos-load
 
@@ -38,6 +38,10 @@ plot: $(GDS)
 	    KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/plot.py \
 	        build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
+
+# the floorplan of the drawn blocks and the wire loads between them, which cells/hairo_rx.sp carries
+floorplan: $(GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/floorplan.py build/gds doc/floorplan.png
 
 # the datasheet from the last signoff run of each configuration, and its curves from single-corner runs
 # matplotlib goes into the venv here and never in CI
@@ -123,7 +127,8 @@ light-range: interface-configs
 	    --note "DC photocurrent swept from 0 to 1 mA in 2 uA steps with the loop closed and no signal." \
 	    --note "light_range_ua is the current at which |v(outp, outn)| first exceeds 10 mV." \
 	    --note "light_ac and light_noise are the ac and noise benches under DC light. The photocurrent carries no shot noise." \
-	    --sim "design/interface.toml light --corner $(CORNER_LIST)" \
+	    --note "The light sweep is a DC run on the schematic, which the capacitance-only extraction leaves unchanged." \
+	    --sim "design/schematic.toml light --corner $(CORNER_LIST)" \
 	    --sim "design/interface.toml light_ac light_noise --corner ss_hot,ss_cold --at ipd_dc=0,200e-6,340e-6"
 
 output-swing: interface-configs

@@ -2,8 +2,8 @@
 
 * followers
 * Sources are on the inner strips, which keeps junction load off the outputs.
-xm1 vdd inp outp vss sg13_lv_nmos w=18u l=0.2u ng=4 as=3.42p ad=4.77p ps=19.52u pd=29.12u ; 18 um balances gm into 50 fF against load on the postamp, 0.2 um for 60 mV lower vth at ss_cold
-xm2 vdd inn outn vss sg13_lv_nmos w=18u l=0.2u ng=4 as=3.42p ad=4.77p ps=19.52u pd=29.12u ; matches xm1
+xm1 vdd inp outp vss sg13_lv_nmos w=24u l=0.2u ng=4 as=4.56p ad=6.36p ps=25.52u pd=38.12u ; 24 um balances gm into 50 fF and the output wire against load on the postamp, 0.2 um for 60 mV lower vth at ss_cold
+xm2 vdd inn outn vss sg13_lv_nmos w=24u l=0.2u ng=4 as=4.56p ad=6.36p ps=25.52u pd=38.12u ; matches xm1
 
 * sinks
 xmb ib ib vss vss sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one 1 um finger, 20 uA from ib

@@ -11,7 +11,7 @@ let source = 1e6 * @n.xpostamp.xmp2.nsg13_lv_pmos[ids]
 let side = 1e6 * @n.xpostamp.xm2.nsg13_lv_nmos[ids]
 let share = 100 * source / side
 let margin = 1000 * (@n.xpostamp.xmp2.nsg13_lv_pmos[vds] - @n.xpostamp.xmp2.nsg13_lv_pmos[vdss])
-let tail_margin = 1000 * (@n.xpostamp.xmt.nsg13_lv_nmos[vds] - @n.xpostamp.xmt.nsg13_lv_nmos[vdss])
+let tail_margin = 1000 * (@n.xpostamp.xmtp.nsg13_lv_nmos[vds] - @n.xpostamp.xmtp.nsg13_lv_nmos[vdss])
 echo "v_amp = $&v_amp"
 echo "i_source_ua = $&source"
 echo "i_side_ua = $&side"

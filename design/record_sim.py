@@ -1,5 +1,5 @@
 """Runs benches through signoff sim and writes their figures to a text file under doc/runs, saying for each run
-whether tia_core was its extraction or its schematic."""
+whether its blocks were their extractions or their schematics."""
 
 import argparse
 import math
@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 ROW = re.compile(r"^row \S+, missed ")
 RESULT = re.compile(r"^(\S+) (\S+)((?: [A-Za-z_][A-Za-z0-9_]*=\S+)*): (.*)$")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)$")
-EXTRACTED = "* tia_core, extracted by Magic"
+BLOCKS = ("tia_core", "postamp", "obuf", "dcoc", "bias")
 
 
 def parse_figures(text):
@@ -28,11 +28,17 @@ def parse_figures(text):
 
 
 def netlist_source(cells):
-    """'extracted core' or 'schematic', from the tia_core that a run's cells.spice holds."""
+    """'extracted receiver' or 'schematic', from the blocks that a run's cells.spice holds."""
     text = cells.read_text()
-    if ".subckt tia_core " not in text:
-        raise ValueError(f"{cells}: no tia_core in the run's cells")
-    return "extracted core" if EXTRACTED in text else "schematic"
+    missing = [block for block in BLOCKS if f".subckt {block} " not in text]
+    if missing:
+        raise ValueError(f"{cells}: no {', '.join(missing)} in the run's cells")
+    extracted = [block for block in BLOCKS if f"* {block}, extracted by Magic" in text]
+    if len(extracted) == len(BLOCKS):
+        return "extracted receiver"
+    if not extracted:
+        return "schematic"
+    raise ValueError(f"{cells}: only {', '.join(extracted)} extracted")
 
 
 def expected_runs(arguments):
@@ -111,7 +117,7 @@ def main(argv=None):
         lines += more
         failed += count
 
-    sources = {match.group(1) for line in lines if (match := re.search(r" \((extracted core|schematic)\): ", line))}
+    sources = {match.group(1) for line in lines if (match := re.search(r" \((extracted receiver|schematic)\): ", line))}
     summary = " and ".join(sorted(sources)) if sources else "no run"
     command = shlex.join(["python3", "design/record_sim.py", arguments.output]
                          + [word for text in arguments.sim for word in ("--sim", text)])

@@ -15,6 +15,7 @@ from pathlib import Path
 TEMPLATE = Path("doc/datasheet.in.md")
 OUTPUT = Path("doc/datasheet.md")
 BUILD = Path("build/signoff")
+READABLE = {"tia_core": "core", "postamp": "post-amplifier", "obuf": "buffer", "dcoc": "cancellation loop", "bias": "bias"}
 PENDING = Path("signoff/pending")
 MARKERS = {"corners": "<!-- corners -->", "rows": "<!-- rows -->"}
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -84,14 +85,17 @@ class Configuration:
     corners: list
     rows: list
     drawn: set
+    cells: list = ()
 
     def source(self, bench):
         if bench == "model":
             return "model"
-        if "tia_core" in self.drawn:
-            return "extracted core"
         if not self.drawn:
             return "schematic"
+        if self.drawn == set(self.cells) and len(self.cells) > 1:
+            return "extracted receiver"
+        if self.drawn == set(self.cells):
+            return f"extracted {READABLE.get(self.cells[0], self.cells[0])}"
         raise DatasheetError(f"{self.path}: no source is named for a drawn {', '.join(sorted(self.drawn))}")
 
     def typical(self):
@@ -166,6 +170,7 @@ def read_configuration(path, root=Path(".")):
         corners=config.get("corner", []),
         rows=rows,
         drawn=drawn,
+        cells=list(library.get("cells", [])),
     )
 
 

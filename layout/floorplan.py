@@ -93,7 +93,8 @@ def floorplan(folder):
     beside(blocks["obuf"], blocks["postamp"], "right", "inp", "outp")
     # the loop sits under the chain, mirrored so that its sink drains face the core and its sense inputs the buffer
     beside(blocks["dcoc"], core, "below", "in", "in", mirror=True)
-    blocks["dcoc"].move(blocks["obuf"].box.right - blocks["dcoc"].box.right, 0)
+    chain_bottom = min(blocks[name].box.bottom for name in ("tia_core", "postamp", "obuf"))
+    blocks["dcoc"].move(blocks["obuf"].box.right - blocks["dcoc"].box.right, chain_bottom - GAP - blocks["dcoc"].box.top)
     beside(blocks["bias"], core, "left", "ib_core", "ib")
     return blocks
 

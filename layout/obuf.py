@@ -12,6 +12,7 @@ PITCH = 0.6
 EDGE = 0.93
 PAD = 0.4
 GAP = 0.6
+FOLLOWER_FINGER = 6.0
 
 
 # wiring
@@ -127,12 +128,12 @@ def build():
     # followers xm1 (a) and xm2 (b), interdigitated aabbaabb between end dummies on vdd, sources on the inner strips
     follower_landing = y_vss + 0.6
     follower_bottom = follower_landing + 0.45
-    follower_top = follower_bottom + 4.5
+    follower_top = follower_bottom + FOLLOWER_FINGER
     i_inp = follower_top + EDGE
     i_inn = i_inp + PITCH
     top_vdd = i_inn + 2 * PITCH
     follower_nets = ["vdd", "vdd", "outp", "vdd", "outn", "vdd", "outp", "vdd", "outn", "vdd", "vdd"]
-    strips, gates = transistor(drawing, 10, 4.5, 0.2, -width_of(10, 0.2) / 2, follower_bottom)
+    strips, gates = transistor(drawing, 10, FOLLOWER_FINGER, 0.2, -width_of(10, 0.2) / 2, follower_bottom)
     for k in (0, 9):
         dummy_gate(drawing, strips, gates, k, follower_top + 0.33)
     for k, net in ((2, "inp"), (4, "inn"), (6, "inp"), (8, "inn")):

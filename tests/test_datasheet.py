@@ -43,21 +43,30 @@ def reversed_copy(tmp_path):
 def test_source_comes_from_the_configuration_not_the_netlist_column():
     drawn = datasheet.read_configuration(DRAWN, ROOT)
     assert "schematic" in (CASES / "values.csv").read_text()
-    assert drawn.source("ac") == "extracted core"
+    assert drawn.source("ac") == "extracted receiver"
     assert drawn.source("model") == "model"
     assert datasheet.read_configuration(PLAIN, ROOT).source("ac") == "schematic"
 
 
+def test_a_receiver_drawn_in_part_has_no_source(tmp_path):
+    text = (ROOT / DRAWN).read_text().replace('layout = "build/gds/{cell}.gds"\n',
+                                               '\n[[cell]]\nname = "tia_core"\nlayout = "build/gds/tia_core.gds"\n')
+    (tmp_path / "partial.toml").write_text(text.replace("tests/cases/datasheet/", str(ROOT / "tests/cases/datasheet") + "/"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_configuration(tmp_path / "partial.toml", ROOT).source("ac")
+
+
 def test_source_of_the_project_configurations():
-    assert datasheet.read_configuration("signoff/hairo.toml", ROOT).source("eye") == "extracted core"
+    assert datasheet.read_configuration("signoff/hairo.toml", ROOT).source("eye") == "extracted receiver"
     assert datasheet.read_configuration("signoff/tia_core.toml", ROOT).source("core") == "extracted core"
+    assert datasheet.read_configuration("signoff/postamp.toml", ROOT).source("postamp") == "extracted post-amplifier"
     assert datasheet.read_configuration("signoff/hairo_op.toml", ROOT).source("op") == "schematic"
 
 
 def test_table_prints_the_source_and_the_run():
     table = datasheet.row_table(lines_from(CASES / "values.csv"))
     zt = next(text for text in table.splitlines() if text.startswith("| `zt` |"))
-    assert zt.endswith("| 55.0 | 57.0 | 59.0 | dBOhm | ss_hot | met | extracted core | "
+    assert zt.endswith("| 55.0 | 57.0 | 59.0 | dBOhm | ss_hot | met | extracted receiver | "
                        "`signoff run tests/cases/datasheet/drawn.toml` |")
     model = next(text for text in table.splitlines() if text.startswith("| `model_zt` |"))
     assert model.endswith("| ss_hot | met | model | `signoff run tests/cases/datasheet/drawn.toml` |")

@@ -3,10 +3,7 @@ include = "tests/cases/datasheet/drawn.limits.toml"
 [library]
 cells = ["tia_core", "postamp"]
 schematic = "cells/{cell}.sp"
-
-[[cell]]
-name = "tia_core"
-layout = "build/gds/tia_core.gds"
+layout = "build/gds/{cell}.gds"
 
 [[bench]]
 name = "ac"
