@@ -53,7 +53,7 @@ datasheet: $(GDS)
 	@worst=$$($(PYTHON) doc/datasheet.py --worst eye $(CONFIGS)) || exit 1; \
 	rm -rf $(PLOT_RUNS); mkdir -p $(PLOT_RUNS); \
 	eyes=tt; [ "$$worst" = tt ] || eyes="tt $$worst"; \
-	for run in $(foreach corner,$(CORNERS),ac@$(corner) noise@$(corner)) $$(for corner in $$eyes; do echo eye@$$corner; done) loop@tt; do \
+	for run in $(foreach corner,$(CORNERS),ac@$(corner) noise@$(corner) supply@$(corner)) $$(for corner in $$eyes; do echo eye@$$corner; done) loop@tt; do \
 	    bench=$${run%@*}; corner=$${run#*@}; samples=; [ $$bench = eye ] && samples="--samples 0"; \
 	    echo "== $(SIGNOFF) sim signoff/hairo.toml $$bench --corner $$corner $$samples -j 2"; \
 	    $(SIGNOFF) sim signoff/hairo.toml $$bench --corner $$corner $$samples -j 2 > $(PLOT_RUNS)/$$bench-$$corner.log 2>&1 \

@@ -1,4 +1,4 @@
-"""Draws the datasheet's curves from single-corner signoff sim runs of the receiver with the input stage extracted."""
+"""Draws the datasheet's curves from single-corner signoff sim runs of the receiver with every block extracted."""
 
 import argparse
 import re
@@ -13,13 +13,14 @@ from hairo.eye import PATTERN, SKIPPED_BITS, vertical_eye
 from hairo.loop import loop_gain, phase_margin
 from hairo.noise import integrated_rms
 from hairo.prbs import read_header
+from hairo.supply import worst_rejection
 from hairo.table import MeasurementError, read_columns
 
 CONFIG = "signoff/hairo.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SIZE_INCHES = (8, 5)
 DPI = 100
-EXTRACTED = re.compile(r"^\* tia_core, extracted", re.MULTILINE)
+BLOCKS = ("tia_core", "postamp", "obuf", "dcoc", "bias")
 
 
 def command(bench, corner="CORNER"):
@@ -32,8 +33,10 @@ def run_folder(runs, bench, name):
     netlist = folder / "cells.spice"
     if not netlist.is_file():
         raise MeasurementError(f"{folder}: no run of {bench} at {name}")
-    if not EXTRACTED.search(netlist.read_text()):
-        raise MeasurementError(f"{netlist}: the run did not simulate the extracted tia_core")
+    text = netlist.read_text()
+    missing = [block for block in BLOCKS if not re.search(rf"^\* {block}, extracted", text, re.MULTILINE)]
+    if missing:
+        raise MeasurementError(f"{netlist}: the run did not simulate the extracted {', '.join(missing)}")
     return folder
 
 
@@ -52,9 +55,27 @@ def transimpedance(runs, path):
     axes.set_xlim(10e6, 50e9)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("transimpedance (dBOhm)")
-    axes.set_title(f"Transimpedance, extracted core\n{command('ac')}", fontsize=10)
+    axes.set_title(f"Transimpedance, extracted receiver\n{command('ac')}", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(title="corner, -3 dB bandwidth", fontsize=9)
+    figure.tight_layout()
+    save(figure, path)
+
+
+def supply(runs, path):
+    figure = Figure(figsize=SIZE_INCHES)
+    axes = figure.subplots()
+    for corner in CORNERS:
+        freq, gain = read_columns(run_folder(runs, "supply", corner) / "supply.dat", "frequency", "differential")
+        worst, at = worst_rejection(freq, gain)
+        axes.semilogx(freq, -20 * np.log10(gain), label=f"{corner}, {worst:.1f} dB at {at / 1e9:.2f} GHz")
+    axes.axhline(20, color="black", linestyle="--", linewidth=0.8)
+    axes.set_xlim(10e6, 6e9)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("rejection of v(vdd) at v(outp, outn) (dB)")
+    axes.set_title(f"Differential supply rejection, extracted receiver\n{command('supply')}", fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(title="corner, worst from 10 MHz to 5 GHz", fontsize=9)
     figure.tight_layout()
     save(figure, path)
 
@@ -71,7 +92,7 @@ def noise(runs, path):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise density (nV/sqrt(Hz))")
     axes.set_ylim(bottom=0)
-    axes.set_title(f"Differential output noise, extracted core\n{command('noise')}", fontsize=10)
+    axes.set_title(f"Differential output noise, extracted receiver\n{command('noise')}", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(title="corner, input-referred 10 MHz to 5 GHz", fontsize=9)
     figure.tight_layout()
@@ -100,7 +121,7 @@ def eye(runs, corners, path, pattern=PATTERN):
         axes.set_xlabel("time from the sampling instant (ps)")
         axes.grid(True, alpha=0.3)
     panels[0][0].set_ylabel("v(outp, outn) (mV)")
-    figure.suptitle(f"5 Gb/s PRBS7, 100 uA peak-to-peak, extracted core\n{command('eye')}", fontsize=10)
+    figure.suptitle(f"5 Gb/s PRBS7, 100 uA peak-to-peak, extracted receiver\n{command('eye')}", fontsize=10)
     figure.tight_layout()
     save(figure, path)
 
@@ -126,7 +147,7 @@ def loop(runs, path, corner="tt"):
     for axes in (magnitude, phase):
         axes.grid(True, which="both", alpha=0.3)
     magnitude.legend(title="DC photocurrent", fontsize=9)
-    magnitude.set_title(f"Cancellation loop gain T at {corner}, Tian probe, extracted core\n"
+    magnitude.set_title(f"Cancellation loop gain T at {corner}, Tian probe, extracted receiver\n"
                         f"{command('loop', corner)}", fontsize=10)
     figure.tight_layout()
     save(figure, path)
@@ -141,6 +162,7 @@ def main(argv=None):
     try:
         transimpedance(arguments.runs, arguments.output / "zt.png")
         noise(arguments.runs, arguments.output / "noise.png")
+        supply(arguments.runs, arguments.output / "supply.png")
         eye(arguments.runs, arguments.eye, arguments.output / "eye.png")
         loop(arguments.runs, arguments.output / "loop.png")
     except MeasurementError as error:

@@ -44,6 +44,5 @@ The schematic buffer never had the 12 GHz pole of the plan. In place, from v(amp
 50 fF load, run with ``signoff sim`` on a configuration outside ``signoff/`` and not kept, put the buffer at 5.29 and
 5.07 GHz and the receiver at 3.000 and 2.974 GHz, so the buffer's row ``buffer_bw`` is bound at 5.3 GHz.
 
-Open: ``bw_light`` misses its 3 GHz at ss_hot by 2%, and the inter-block wiring of the floor plan is still to be
-added. The bandwidth must come back from the input stage or from the post-amplifier and buffer as circuits (a
-faster buffer pole, a smaller pair), not from their drawing alone.
+The bandwidth came back from the post-amplifier as a circuit, its pair degenerated between split tails, and the
+buffer's followers were widened to 24 um for the wire on its outputs (``drawn_receiver_bandwidth.rst``).
