@@ -3,12 +3,14 @@ Design review
 
 The plan of the receiver was reviewed before design by reading it against the specification and working concrete
 cases through it. Later readings added the rows from 11 on. Rows 14, 15, 16, 17 and 18 are findings 12, 13, 16, 14 and 15 of
-the review of the drawn core and the model, and rows 19 and 20 come from the interface runs on the extracted core. Each finding below has
+the review of the drawn core and the model, rows 19 and 20 come from the interface runs on the extracted core, and
+rows 21 to 25 are findings 17 to 21 of the review of the whole receiver drawn. Each finding below has
 the test or run that now covers it; "CI" means a row of ``signoff/hairo.toml`` or ``signoff/hairo_op.toml`` that
 ``signoff run`` judges at every corner, and ``make design`` or ``make crossings`` means a design-time run whose
 output is kept in ``doc/runs``. The figures of rows 1 to 13 are from the schematic, before the input stage was
-drawn; those of rows 14 to 20 are from the extracted core, or from the model where the row says so, unless the row
-says schematic. Each comes from the run named beside it.
+drawn; those of rows 14 to 20 were first found on the extracted core and those of rows 21 to 25 on the drawn
+receiver. Where a row gives a figure of today's receiver, it comes from the drawn receiver (every block extracted),
+or from the model or the schematic where the row says so. Each comes from the run named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -105,12 +107,13 @@ says schematic. Each comes from the run named beside it.
      - A circuit fault planted in the input stage's schematic goes uncaught once the core is drawn, because the
        receiver then simulates the extraction of the unchanged layout.
      - Medium
-     - The circuit fault is planted in the post-amplifier, which stays schematic: load ``xr1`` drawn 0.6 um long
-       where 6 um is meant (``tests/faults/postamp_load_slip.patch``).
-     - ``signoff run`` faults, every one with the core extracted: this fault is caught by row ``postamp_bw``
-       (5.14 GHz at ss_hot, at least 6 GHz; 5.40 GHz on the schematic), which ss_cold and ff_cold also miss; the
-       model's fault of row 17 by ``model_bandwidth``; the layout fault (``tests/faults/m2_gate_on_booster_bias.patch``,
-       the GDS remade) by LVS in ``signoff run signoff/tia_core.toml``.
+     - The circuit fault was first planted in the post-amplifier while it stayed schematic. With every block drawn
+       it patches the cell and its layout script alike, and ``build`` remakes the GDS (row 22): load ``xr1`` drawn
+       0.51 um long where 5.1 um is meant (``tests/faults/postamp_load_slip.patch``).
+     - ``signoff run`` faults, every block extracted: this fault is caught by row ``postamp_bw`` at every corner
+       (4.41 to 5.31 GHz, at least 6 GHz); the model's fault of row 17 by ``model_bandwidth``; the layout fault
+       (``tests/faults/m2_gate_on_booster_bias.patch``, the GDS remade) by LVS in ``signoff run
+       signoff/tia_core.toml``.
    * - 15
      - The ``op`` bench probes devices inside the input stage, which its extraction renumbers, so the five headroom
        rows would void their runs once the core is drawn.
@@ -126,29 +129,32 @@ says schematic. Each comes from the run named beside it.
      - The lock now holds the step rows ``step_out_overshoot``, ``step_out_ringing`` and ``step_in_ringing``, which
        ``signoff/hairo.toml`` no longer repeats. The power-up rows bound the differential output against zero and
        the OTA output against the rails.
-     - Locked rows ``step_out_overshoot`` (8.93% at ff_cold, at most 15%), ``step_out_ringing`` (0.48%, at most 3%)
-       and ``step_in_ringing`` (6.79%, at most 10%) at every corner. CI rows ``powerup_settled`` (1.03 mV at ss_hot and 200 uA, at most 10 mV) and ``powerup_ctl_rail`` (288 mV at
-       ss_hot and 200 uA, at least 100 mV) at every corner, at 0 and 200 uA. With the post-amplifier fault of row 14
-       the loop ends pinned at ground and the two figures are 155.6 mV and 10.6 mV at tt (``signoff sim signoff/hairo.toml
+     - Locked rows ``step_out_overshoot`` (12.6% at ff_cold, at most 15%), ``step_out_ringing`` (0.78%, at most 3%)
+       and ``step_in_ringing`` (8.15%, at most 10%) at every corner. CI rows ``powerup_settled`` (2.11 mV at ss_hot
+       and 200 uA, at most 10 mV) and ``powerup_ctl_rail`` (272 mV at ss_hot and 200 uA, at least 100 mV) at every
+       corner, at 0 and 200 uA. With the post-amplifier fault of row 14, when the core alone was drawn, the loop
+       ended pinned at ground and the two figures were 155.6 mV and 10.6 mV at tt (``signoff sim signoff/hairo.toml
        powerup --corner tt`` on a patched copy, extracted core).
    * - 17
      - The model's bandwidth row cannot catch a circuit fault: the model is refitted from the same faulty blocks and
        compared with the same faulty transistors, and a fit that crashes is an error, not a catch.
      - High
      - Project rows ``model_zt`` and ``model_bandwidth`` on the model's own figures at the specification's limits,
-       and a circuit fault in a block that stays schematic aimed at one of them: the buffer's bias leg ``xmp3``
-       drawn 1.6 um wide where 16 um is meant (``tests/faults/buffer_bias_leg_width.patch``).
-     - ``signoff run`` faults: caught by ``model_bandwidth`` at every corner (model 1.71 to 2.64 GHz, at least
-       3 GHz), while the model stays within 3% of the transistors (``signoff sim`` of the ``model`` bench on a
-       patched copy, model).
+       and a circuit fault aimed at one of them: the buffer's bias leg ``xmp3`` drawn 1.6 um wide where 16 um is
+       meant (``tests/faults/buffer_bias_leg_width.patch``), patched into ``cells/bias.sp`` and ``layout/bias.py``
+       alike with the GDS remade (row 22).
+     - ``signoff run`` faults: caught by ``model_bandwidth`` at every corner (model 1.62 to 2.73 GHz, at least
+       3 GHz, every block extracted). When the bias was still schematic the model stayed within 3% of the
+       transistors under this fault (``signoff sim`` of the ``model`` bench on a patched copy, model).
    * - 18
      - The datasheet would call extracted figures "schematic", because ``spec/values.csv`` says schematic whenever
        any block of a bench has no layout, which is always true of the receiver.
      - Medium
-     - ``doc/datasheet.py`` takes each figure's source from its configuration: a bench whose ``tia_core`` has a
-       layout gives "extracted core", the ``model`` bench gives "model".
-     - ``tests/test_datasheet.py`` (a csv that says schematic for such a bench gives "extracted core"); the row
-       table of ``doc/datasheet.md``.
+     - ``doc/datasheet.py`` takes each figure's source from its configuration: a bench whose blocks all have a
+       layout gives "extracted receiver", one with only ``tia_core`` drawn "extracted core", the ``model`` bench
+       "model".
+     - ``tests/test_datasheet.py`` (a csv that says schematic for such a bench gives "extracted receiver", or
+       "extracted core" when only the core is drawn); the row table of ``doc/datasheet.md``.
    * - 19
      - The bandwidth rows run with no light, but the cancellation sink leaves saturation under DC light (above
        94 uA at ss_hot) and loads IN, so the bandwidth at ss_hot falls to 3.08 GHz at 200 uA and 2.92 GHz at
@@ -157,13 +163,64 @@ says schematic. Each comes from the run named beside it.
      - No circuit change: a wider sink or a smaller degeneration adds capacitance or noise at IN in the dark. The
        project row ``bw_light`` holds the bandwidth at 200 uA, the top of the range of the loop rows, and the
        datasheet gives the bandwidth under light.
-     - CI row ``bw_light`` (3.08 GHz at ss_hot, at least 3 GHz) at every corner; ``make light-range``
+     - CI row ``bw_light`` (3.14 GHz at ss_hot, at least 3 GHz, every block drawn) at every corner; ``make light-range``
        (``doc/runs/light_range.txt``).
    * - 20
-     - The drawn core gives the dummy's nets more wiring capacitance than the main stage's (INR to OUTR 9.6 fF
-       against 3.9 fF), so a supply signal no longer reaches both sides alike and the differential supply
-       rejection at tt falls to 9.8 dB at 3.6 GHz (29.5 dB worst on the schematic).
+     - The drawn core gave the dummy's nets more wiring capacitance than the main stage's (INR to OUTR 9.6 fF
+       against 3.9 fF), so a supply signal no longer reached both sides alike and the differential supply
+       rejection at tt fell to 9.8 dB at 3.6 GHz (29.5 dB worst on the schematic).
      - Low
-     - No fix: the main stage's nets keep the shortest tracks for the bandwidth, and the specification bounds no
-       supply rejection. The figure is stated in the datasheet.
-     - ``make supply-rejection`` (``doc/runs/supply_rejection.txt``, extracted core and schematic).
+     - Fixed by the mirrored core of row 23: the dummy is drawn as the main stage's mirror image, interleaved with
+       it, so each of its nets carries its counterpart's wiring. The rejection became a row (row 24).
+     - CI row ``supply_rejection`` at every corner (22.6 dB at ff_cold, at least 20 dB); ``make supply-rejection``
+       (``doc/runs/supply_rejection.txt``, drawn receiver and schematic).
+   * - 21
+     - Two benches of locked rows probed inside ``dcoc``: ``benches/offset.sp`` read the sink and replica currents
+       from the devices' own figures and ``benches/loop.sp`` read ``senp_lp`` inside it. Once ``dcoc`` is extracted
+       its devices are renamed, so those runs would be void and ``offset`` and the loop rows would fail.
+     - Medium
+     - Both benches write out the chain of ``hairo_fe``. The offset bench reads each sink's current through an
+       ammeter in series with its drain, outside the block; the loop bench reads ``senp_lp``, a net that the
+       drawn ``dcoc`` labels, so its extraction keeps the name.
+     - Locked row ``offset`` over the 40 samples (-4.55 to 5.50 mV, within +-10 mV) and the loop rows at every
+       corner at 0 and 200 uA (phase margin 91.0 degrees at ff_hot and 200 uA, at least 60), ``dcoc`` drawn.
+   * - 22
+     - The circuit faults stop reaching the simulation once their blocks are drawn: ``postamp_load_slip`` and
+       ``buffer_bias_leg_width`` patched only ``cells/*.sp``, while the receiver runs the extraction of the
+       unchanged GDS.
+     - High
+     - Each circuit fault patches the cell and its layout script alike, and its ``build`` remakes that GDS
+       (``make -B build/gds/postamp.gds``, ``make -B build/gds/bias.gds``).
+     - ``signoff run`` faults with every block drawn: ``postamp_load_slip`` caught by ``postamp_bw`` (4.41 to
+       5.31 GHz at the five corners, at least 6 GHz) and ``buffer_bias_leg_width`` by ``model_bandwidth`` (1.62 to
+       2.73 GHz, at least 3 GHz).
+   * - 23
+     - Mirroring the dummy about the centre line cannot balance a row drawn dummy, main, main, dummy: the dummy's
+       nets span the whole row and the main stage's only its middle (INR 41.7 fF against IN 19.4, OUTR 22.8
+       against 9.2), and matching by lengthening the main stage's nets would add about 60 fF where the bandwidth
+       is set.
+     - High
+     - ``layout/tia_core.py`` draws the dummy as the main stage's mirror image, the two halves interleaved, so
+       both stages' nets span alike; the dummy's nets were shortened, never the main stage's lengthened. The
+       extraction gives IN 27.8 and INR 30.7 fF, OUTA 12.6 and OUTR 12.8, X 9.8 and 9.8, Y 12.4 and 12.3, G3 6.8
+       and 6.9, S4 17.2 and 17.4 fF (``doc/failures/extracted_supply_rejection.rst``).
+     - CI row ``supply_rejection`` at every corner (22.6 dB at ff_cold); ``bw`` (3.23 GHz) and ``bw_light``
+       (3.14 GHz) at ss_hot; ``core_bw`` in ``signoff run signoff/tia_core.toml`` (3.62 GHz at ss_hot).
+   * - 24
+     - A 5% capacitance match per net may leave the supply rejection under 20 dB at ff_cold, before the other
+       drawn blocks add their own imbalance.
+     - Medium
+     - The rejection is a project row, judged on the drawn receiver at every corner; the per-net comparison of row
+       23 was a guide only.
+     - CI row ``supply_rejection``: 22.6 dB at ff_cold (at 3.60 GHz), 24.5 dB at ss_cold, 32.0 dB at ff_hot, at
+       least 20 dB; the input-referred figure is printed beside it by ``hairo/supply.py``.
+   * - 25
+     - Raising R_Y for bandwidth moves two thin rows: ``step_in_ringing`` (6.8% against 10% at ff_cold) and
+       ``m4_saturated`` (36 mV at ss_cold).
+     - Medium
+     - R_Y was not raised: 1.2 times R_Y gave 12.8% of ``step_in_ringing`` at ff_cold, over its limit. The
+       bandwidth came from capacitive degeneration of the post-amplifier instead, at a cost in the noise stretch
+       row (1.63 uA rms at ff_hot against 1.5), and each attempt's cost is recorded in
+       ``doc/failures/drawn_receiver_bandwidth.rst``.
+     - Locked ``step`` rows at every corner (``step_in_ringing`` 8.15% at ff_cold, at most 10%);
+       ``m4_saturated`` in ``signoff run signoff/hairo_op.toml`` (35.8 mV at ss_cold, at least 0).

@@ -6,9 +6,9 @@ loaded by 50 fF. A DC cancellation loop (``dcoc``) sinks the average photocurren
 the dummy's input keeps the two stages alike. Every block draws from the one ``vdd`` pin.
 
 The figures below come from design-time runs made outside CI by ``make interface``, through ``signoff sim`` on the
-configurations in ``design/``. Each run names its source. "Extracted core" means ``tia_core`` extracted from
-``build/gds/tia_core.gds`` (capacitance only) with every other block on the schematic, and "schematic" means every
-block on the schematic. The records in ``doc/runs`` hold every figure printed and say on their first line how they
+configurations in ``design/``. Each run names its source. "Extracted receiver" means every block extracted from
+its GDS in ``build/gds`` (capacitance only), with the floorplan's wire loads between the blocks, and "schematic"
+means every block on the schematic. The records in ``doc/runs`` hold every figure printed and say on their first line how they
 were made.
 
 Output level and swing
@@ -19,9 +19,9 @@ photodiode whose amplitude grows linearly to 1 mA over 40 periods, with no DC li
 excursion of one output over the period in which that output's gain (its peak-to-peak over the input's) has fallen
 1 dB below its gain in the first whole period. A zero-mean input stands for light whose average the loop has already
 sunk. The signal reaches the post-amplifier on one input only, and its tail node follows that input, which adds a
-common-mode part to both outputs. ``outn`` therefore moves about 30% more than ``outp``.
+common-mode part to both outputs. ``outn`` therefore moves 50 to 75% more than ``outp``.
 
-.. list-table:: Output level and swing, ``make output-swing`` (``doc/runs/output_swing.txt``), extracted core
+.. list-table:: Output level and swing, ``make output-swing`` (``doc/runs/output_swing.txt``), extracted receiver
    :header-rows: 1
 
    * - Corner
@@ -30,32 +30,32 @@ common-mode part to both outputs. ``outn`` therefore moves about 30% more than `
      - Swing of outn (mV pp)
      - Input at 1 dB, outp (uA pp)
    * - tt
-     - 0.400
-     - 230
-     - 322
-     - 830
+     - 0.434
+     - 179
+     - 284
+     - 999
    * - ss_cold
-     - 0.252
-     - 211
-     - 291
-     - 666
+     - 0.284
+     - 169
+     - 293
+     - 845
    * - ss_hot
-     - 0.276
-     - 204
-     - 283
-     - 735
+     - 0.312
+     - 161
+     - 278
+     - 889
    * - ff_cold
-     - 0.491
-     - 277
-     - 394
-     - 740
+     - 0.525
+     - 224
+     - 365
+     - 977
    * - ff_hot
-     - 0.558
-     - 226
-     - 305
-     - 970
+     - 0.596
+     - 176
+     - 267
+     - 1140
 
-The single-ended swing is at least 204 mV peak-to-peak at every corner (ss_hot, ``outp``).
+The single-ended swing is at least 161 mV peak-to-peak at every corner (ss_hot, ``outp``).
 
 DC light range
 --------------
@@ -63,9 +63,10 @@ DC light range
 The DC photocurrent is swept up from zero in 2 uA steps with the loop closed. The range is the highest current at
 which the differential output offset is still within +-10 mV. The cancellation sink leaves saturation first, well
 inside the range, and the loop then holds the offset with the sink in triode until the OTA output (``ctl``) reaches
-the supply.
+the supply. The sweep is a DC run, which the capacitance-only extraction leaves unchanged, so it runs on the
+schematic (``design/schematic.toml``).
 
-.. list-table:: DC light range, ``make light-range`` (``doc/runs/light_range.txt``), extracted core
+.. list-table:: DC light range, ``make light-range`` (``doc/runs/light_range.txt``), schematic
    :header-rows: 1
 
    * - Corner
@@ -73,32 +74,32 @@ the supply.
      - Sink saturated up to (uA)
      - ctl below vdd at the limit (mV)
    * - tt
-     - 610
-     - 298
-     - 1.2
+     - 608
+     - 296
+     - 1.1
    * - ss_cold
-     - 378
-     - 124
+     - 379
+     - 122
      - 0.04
    * - ss_hot
-     - 350
+     - 349
      - 94
      - 4.6
    * - ff_cold
-     - 801
-     - 484
-     - 0.35
+     - 798
+     - 482
+     - 0.34
    * - ff_hot
-     - 825
-     - 480
-     - 16.9
+     - 820
+     - 476
+     - 16.6
 
 Under DC light the sink in triode loads the input. The ``ac`` and ``noise`` benches repeated under DC light give the
-figures below. At ss_hot and 340 uA the bandwidth falls below the specification's 3 GHz. The bandwidth row judges it
+figures below. At ss_hot and 340 uA the bandwidth falls below the specification's 3 GHz (2.99 GHz). The bandwidth row judges it
 with no light, and the project row ``bw_light`` at 200 uA (see ``doc/failures/light_sink_triode.rst``). The photocurrent's own shot noise is not
 modelled.
 
-.. list-table:: Receiver under DC light, ``make light-range`` (``doc/runs/light_range.txt``), extracted core
+.. list-table:: Receiver under DC light, ``make light-range`` (``doc/runs/light_range.txt``), extracted receiver
    :header-rows: 1
 
    * - Corner
@@ -108,79 +109,81 @@ modelled.
      - Noise (uA rms)
    * - ss_hot
      - 0
-     - 57.39
-     - 3.17
-     - 1.32
+     - 54.61
+     - 3.23
+     - 1.45
    * - ss_hot
      - 200
-     - 57.20
-     - 3.08
-     - 1.37
+     - 54.42
+     - 3.14
+     - 1.50
    * - ss_hot
      - 340
-     - 56.84
-     - 2.92
-     - 1.44
+     - 54.07
+     - 2.99
+     - 1.57
    * - ss_cold
      - 0
-     - 58.47
-     - 3.56
-     - 1.16
+     - 55.43
+     - 3.66
+     - 1.28
    * - ss_cold
      - 200
-     - 58.34
-     - 3.48
-     - 1.19
+     - 55.31
+     - 3.58
+     - 1.31
    * - ss_cold
      - 340
-     - 57.99
-     - 3.29
-     - 1.26
+     - 54.97
+     - 3.39
+     - 1.38
 
 Supply rejection
 ----------------
 
 The rejection is -20 log10 of v(outp, outn) over a small signal on ``vdd``, with no light and no mismatch drawn, at
 tt. Main and dummy stages share every bias line, so a supply signal reaches both, and only their difference appears
-at the output. The drawn core has more wiring capacitance on the dummy's nets than on the main stage's, which costs
-17 to 27 dB above 2 GHz (see ``doc/failures/extracted_supply_rejection.rst``). The common-mode output follows the
-supply at 0.51 times (-5.8 dB) at 100 MHz.
+at the output. The core is drawn as its own mirror image, so the dummy's nets carry the wiring of the main stage's
+(see ``doc/failures/extracted_supply_rejection.rst``), and the drawn receiver stays within 2.4 dB of the schematic
+at its worst. The common-mode output follows the supply at 0.47 times (-6.6 dB) at 100 MHz. The project row
+``supply_rejection`` judges the worst figure at every corner (22.6 dB at ff_cold, at 3.6 GHz, at least 20 dB), and
+the datasheet plots the curve at the five corners.
 
 .. list-table:: Differential supply rejection at tt, ``make supply-rejection`` (``doc/runs/supply_rejection.txt``)
    :header-rows: 1
 
    * - Frequency
-     - Extracted core (dB)
+     - Extracted receiver (dB)
      - Schematic (dB)
    * - 10 MHz
-     - 43.4
-     - 46.8
+     - 42.1
+     - 45.7
    * - 100 MHz
-     - 30.3
-     - 32.4
-   * - 1 GHz
-     - 24.0
      - 29.8
+     - 32.0
+   * - 1 GHz
+     - 38.1
+     - 37.3
    * - 2.5 GHz
-     - 13.0
-     - 29.6
+     - 31.6
+     - 37.4
    * - 5 GHz
-     - 12.0
-     - 38.6
+     - 38.7
+     - 41.1
    * - worst, 10 MHz to 5 GHz
-     - 9.8 at 3.6 GHz
-     - 29.5 at 1.9 GHz
+     - 29.7 at 84 MHz
+     - 32.0 at 106 MHz
 
 Eye under overload
 ------------------
 
 The eye bench's 5 Gb/s PRBS7 pattern is scaled to 500 uA and 1 mA peak-to-peak and starts at its mean, as at
 100 uA. The eye centre is the level midway between the lowest one and the highest zero at the best sampling delay.
-At 1 mA the pattern's mean of 490 uA lies beyond the loop's range at ss_cold (378 uA), and the centre moves to
-24 mV. The eye stays open at both levels and both corners, 2.0 dB (tt) and 3.7 dB (ss_cold) below ten times the
+At 1 mA the pattern's mean of 490 uA lies beyond the loop's range at ss_cold (379 uA), and the centre moves to
+24 mV. The eye stays open at both levels and both corners, 1.4 dB (tt) and 2.9 dB (ss_cold) below ten times the
 100 uA eye at 1 mA.
 
-.. list-table:: Eye under overload, ``make overload-eye`` (``doc/runs/overload_eye.txt``), extracted core
+.. list-table:: Eye under overload, ``make overload-eye`` (``doc/runs/overload_eye.txt``), extracted receiver
    :header-rows: 1
 
    * - Corner
@@ -189,28 +192,28 @@ At 1 mA the pattern's mean of 490 uA lies beyond the loop's range at ss_cold (37
      - Eye centre (mV)
    * - tt
      - 100
-     - 70.4
-     - 0.9
+     - 49.7
+     - 0.7
    * - tt
      - 500
-     - 338
-     - 7.7
+     - 244
+     - 5.6
    * - tt
      - 1000
-     - 562
-     - 3.9
+     - 424
+     - 2.1
    * - ss_cold
      - 100
-     - 80.8
-     - 1.1
+     - 56.3
+     - 0.9
    * - ss_cold
      - 500
-     - 374
-     - 11.1
+     - 272
+     - 8.5
    * - ss_cold
      - 1000
-     - 531
-     - 24.0
+     - 404
+     - 24.4
 
 Power by block
 --------------
@@ -219,7 +222,7 @@ Each block's supply pin is fed through its own ammeter, and the current is the m
 transient with no light at tt. The cancellation sinks take their current from the input stage, so it is counted
 there. The reference is the bench's 100 uA source from ``vdd``, which the power row counts too.
 
-.. list-table:: Supply current and power at tt, 1.2 V, ``make block-power`` (``doc/runs/block_power.txt``), extracted core
+.. list-table:: Supply current and power at tt, 1.2 V, ``make block-power`` (``doc/runs/block_power.txt``), extracted receiver
    :header-rows: 1
 
    * - Block
@@ -232,11 +235,11 @@ there. The reference is the bench's 100 uA source from ``vdd``, which the power 
      - 1424
      - 1.709
    * - ``postamp``
-     - 714
-     - 0.857
+     - 807
+     - 0.968
    * - ``obuf``
-     - 575
-     - 0.689
+     - 583
+     - 0.700
    * - ``dcoc``
      - 23
      - 0.028
@@ -244,8 +247,8 @@ there. The reference is the bench's 100 uA source from ``vdd``, which the power 
      - 100
      - 0.120
    * - total
-     - 2917
-     - 3.500
+     - 3018
+     - 3.622
 
 Loads without a PMOS source
 ---------------------------
@@ -259,8 +262,8 @@ output at about the level of the circuit as built, so the next stage sees the sa
 In the input stage the PMOS source (``xpo``, 32 fingers of 4 um mirrored from ``xp1``, 0.5 um long) carries 71% of
 the current of M1, and R_O rises to 1.7 kOhm. With the drop kept near 0.19 V the source has only 8 mV above V_dsat
 at tt and 30 mV at ss_cold. Its drain triples the capacitance at OUT, so the bandwidth falls to a fifth. The
-transimpedance rises by 8.8 dB, but the product of transimpedance and bandwidth falls by 45%. The noise density at
-100 MHz is 3% higher, and the integrated noise is lower only because the band is narrower.
+transimpedance rises by 8.7 dB, but the product of transimpedance and bandwidth falls by 48%. The noise density at
+100 MHz is 2% lower, and the integrated noise is lower mainly because the band is narrower.
 
 .. list-table:: Input stage load at ss_cold, ``make input-pmos-load`` (``doc/runs/input_pmos_load.txt``), schematic
    :header-rows: 1
@@ -272,31 +275,31 @@ transimpedance rises by 8.8 dB, but the product of transimpedance and bandwidth 
      - none
      - 71%
    * - Drop across R_O
-     - 177 mV
-     - 188 mV
+     - 176 mV
+     - 187 mV
    * - PMOS source V_DS - V_dsat
      - none
-     - 30 mV (8 mV at tt)
+     - 29 mV (8 mV at tt)
    * - Capacitance at OUT, 1 GHz
-     - 38 fF
-     - 120 fF
+     - 39 fF
+     - 121 fF
    * - Transimpedance at 100 MHz
-     - 58.5 dBOhm
-     - 67.3 dBOhm
+     - 55.5 dBOhm
+     - 64.3 dBOhm
    * - Bandwidth
-     - 4.47 GHz
-     - 0.89 GHz
+     - 4.86 GHz
+     - 0.93 GHz
    * - Input noise density at 100 MHz
-     - 20.0 pA/rtHz
-     - 20.6 pA/rtHz
+     - 21.4 pA/rtHz
+     - 20.9 pA/rtHz
    * - Integrated noise, 10 MHz to 5 GHz
-     - 1.18 uA rms
-     - 0.67 uA rms
+     - 1.36 uA rms
+     - 0.71 uA rms
 
-In the post-amplifier the PMOS sources (``xmp1``, ``xmp2``, 14 times ``xmpd``) carry 78% of each side's current and
-the loads rise to 3.7 kOhm. The gain doubles, but the drains of the wide sources and the larger loads put the
-post-amplifier's pole at 1.6 GHz, so its gain-bandwidth product falls from 14.2 to 6.6 GHz and the receiver misses
-the 3 GHz row at ss_hot and tt.
+In the post-amplifier the PMOS sources (``xmp1``, ``xmp2``, 14 times ``xmpd``) carry 76% of each side's current and
+the loads rise to 3.7 kOhm; the variant's output sits 90 mV lower than the circuit as built at ss_hot. The gain
+rises 2.4 times, but the drains of the wide sources and the larger loads put the post-amplifier's pole at 1.5 GHz,
+so its gain-bandwidth product falls from 12.6 to 5.2 GHz and the receiver misses the 3 GHz row at ss_hot and tt.
 
 .. list-table:: Post-amplifier load at ss_hot, ``make postamp-pmos-load`` (``doc/runs/postamp_pmos_load.txt``), schematic
    :header-rows: 1
@@ -305,29 +308,29 @@ the 3 GHz row at ss_hot and tt.
      - As built
      - PMOS sources carrying most of the current
    * - Share of each side's current in the PMOS source
-     - 6%
-     - 78%
+     - 5%
+     - 76%
    * - PMOS source V_DS - V_dsat
-     - 86 mV
-     - 99 mV
+     - 79 mV
+     - 167 mV
    * - Capacitance at the output, 1 GHz
-     - 34 fF
-     - 88 fF
+     - 37 fF
+     - 94 fF
    * - Post-amplifier gain
-     - 2.03
-     - 4.06
+     - 1.45
+     - 3.45
    * - Post-amplifier bandwidth
-     - 6.99 GHz
-     - 1.64 GHz
+     - 8.69 GHz
+     - 1.51 GHz
    * - Receiver transimpedance at 100 MHz
-     - 57.5 dBOhm
-     - 63.4 dBOhm
+     - 54.7 dBOhm
+     - 62.0 dBOhm
    * - Receiver bandwidth
-     - 3.93 GHz
-     - 1.45 GHz
+     - 4.26 GHz
+     - 1.37 GHz
    * - Input noise density at 100 MHz
-     - 22.8 pA/rtHz
-     - 24.4 pA/rtHz
+     - 24.7 pA/rtHz
+     - 27.0 pA/rtHz
 
 Records
 -------
@@ -344,24 +347,24 @@ configurations, builds the GDS and the variant cells, and runs its benches at tw
      - Source
    * - ``light-range``
      - ``doc/runs/light_range.txt``
-     - ``design/interface.toml``
-     - extracted core
+     - ``design/schematic.toml``, ``design/interface.toml``
+     - schematic (sweep), extracted receiver (ac and noise under light)
    * - ``output-swing``
      - ``doc/runs/output_swing.txt``
      - ``design/interface.toml``
-     - extracted core
+     - extracted receiver
    * - ``supply-rejection``
      - ``doc/runs/supply_rejection.txt``
-     - ``design/interface.toml``
-     - extracted core and schematic
+     - ``signoff/hairo.toml``
+     - extracted receiver and schematic
    * - ``overload-eye``
      - ``doc/runs/overload_eye.txt``
      - ``design/interface.toml``
-     - extracted core
+     - extracted receiver
    * - ``block-power``
      - ``doc/runs/block_power.txt``
      - ``design/interface.toml``
-     - extracted core
+     - extracted receiver
    * - ``input-pmos-load``
      - ``doc/runs/input_pmos_load.txt``
      - ``design/schematic.toml``, ``design/input_pmos_load.toml``

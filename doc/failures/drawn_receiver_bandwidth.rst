@@ -26,7 +26,7 @@ ss_hot`` on the drawn receiver.
    3.33 GHz at ss_hot, but the step's overshoot at ff_cold was 15.5%, over the 15% of row ``step_out_overshoot``.
    With two 62 fF MIMs it gives 3.23 GHz, 12.6% overshoot, 52.7 dBOhm at ff_hot and 1.63 uA rms of noise at ff_hot
    (1.42 uA before), the drawing that stands. The buffer's followers were widened from 18 to 24 um at the same
-   time, which holds the buffer's own row with the 7 fF output wire (5.52 GHz at ss_hot against 5.3 GHz).
+   time, which holds the buffer's own row with the 7 fF output wire (5.49 GHz at ss_hot against 5.3 GHz in ``signoff run signoff/obuf.toml``).
 
 Every binding row is met. The degeneration raises the integrated noise because the noise is divided by the
 transimpedance at 100 MHz, which the resistor lowers, while the output noise above the zero keeps its gain, so the

@@ -12,6 +12,7 @@ within 0.52 to 0.76% of the transistors), and ss_hot passes with either block dr
 post-amplifier, 0.66% with the buffer). The extracted post-amplifier holds six floating nets, the bodies of its
 load resistors, each tied to ground through 1e15 Ohm by the extraction, as the core's extraction holds four.
 
-With the degenerated post-amplifier and every block drawn, the same bench passes at every corner (``signoff sim
-signoff/hairo.toml model --corner CORNER``, bandwidth error 0.66 to 1.28%), and the log read at ff_hot holds no singular matrix.
+With the degenerated post-amplifier and every block drawn, the same bench passes at every corner (``model`` in
+``signoff run signoff/hairo.toml``, bandwidth error 0.69 to 1.20%), and none of its files under
+``build/signoff/hairo/spec/model`` at the five corners holds the word "singular" (searched with grep).
 The fit's log check is unchanged, so a singular first step would stop the bench again.
