@@ -142,8 +142,8 @@ follows the transistors, so `model_bw` cannot see it, and the row `model_bandwid
 
 The records too long for CI run on the model: `make records` writes `doc/runs/long_records.txt` (PRBS15 with the
 model's noise for the eye, the bathtub and the sensitivity at a bit error ratio of 1e-12, and baseline wander under
-long runs of equal bits), summarised in the datasheet. The sensitivity at a bit error ratio of 1e-12 is 17.2 to
-22.1 uA peak-to-peak over the corners (worst at ff_hot, model), and a run of 1000 equal bits halves the eye.
+long runs of equal bits), summarised in the datasheet. The sensitivity at a bit error ratio of 1e-12 is 18.8 to
+24.1 uA peak-to-peak over the corners (worst at ff_hot, model), and a run of 1000 equal bits halves the eye.
 
 ### Drawn blocks
 

@@ -209,14 +209,14 @@ noise-only one, which the linear model allows. The record is `doc/runs/long_reco
 
 | Corner | Eye with noise (mV) | Output noise (mV rms) | Best Q at 100 uA | Bathtub width at 1e-12 (UI) | Sensitivity at 1e-12 (uA pp) |
 |---|---|---|---|---|---|
-| tt | 63.1 | 0.98 | 30.1 | 0.50 | 19.2 |
-| ss_cold | 73.3 | 1.01 | 30.0 | 0.48 | 17.2 |
-| ss_hot | 65.5 | 1.02 | 32.0 | 0.40 | 19.3 |
-| ff_cold | 84.5 | 1.18 | 27.2 | 0.53 | 17.5 |
-| ff_hot | 52.0 | 0.94 | 28.3 | 0.53 | 22.1 |
+| tt | 44.3 | 0.76 | 28.4 | 0.50 | 21.0 |
+| ss_cold | 50.7 | 0.78 | 28.0 | 0.43 | 18.8 |
+| ss_hot | 47.3 | 0.80 | 30.6 | 0.43 | 21.0 |
+| ff_cold | 56.5 | 0.88 | 23.3 | 0.50 | 19.6 |
+| ff_hot | 37.0 | 0.74 | 26.2 | 0.50 | 24.1 |
 
-The sensitivity is worst at ff_hot, 22.1 uA peak-to-peak, where the transimpedance is lowest. The bathtub is
-narrowest at ss_hot, where the bandwidth is lowest. The model is small-signal, so these figures hold for inputs
+The sensitivity is worst at ff_hot, 24.1 uA peak-to-peak, where the transimpedance is lowest. The bathtub is
+narrowest at ss_cold and ss_hot. The model is small-signal, so these figures hold for inputs
 well below the overload levels of the interface figures, and the photocurrent's shot noise is not included.
 
 Baseline wander is shown by runs of equal bits after a settled PRBS7 pattern, without noise. The drift is the
@@ -225,15 +225,15 @@ threshold of a differential slicer) over the 100 bits after the run.
 
 | Corner | Low cut-off (MHz) | Drift over 72 / 1000 / 4000 bits (%) | Eye after 72 / 1000 / 4000 bits (mV) |
 |---|---|---|---|
-| tt | 0.33 | 0.45 / 9.4 / 17.0 | 67.0 / 32.5 / 6.2 |
-| ss_cold | 0.37 | 0.84 / 11.9 / 20.3 | 77.0 / 35.2 / 5.3 |
-| ss_hot | 0.23 | 0.36 / 6.3 / 12.8 | 69.6 / 36.5 / 9.7 |
-| ff_cold | 0.46 | 0.36 / 14.3 / 22.5 | 89.0 / 37.5 / 3.9 |
-| ff_hot | 0.28 | 0.12 / 8.2 / 14.9 | 56.1 / 28.2 / 6.9 |
+| tt | 0.25 | 0.98 / 6.7 / 13.3 | 47.4 / 24.2 / 5.9 |
+| ss_cold | 0.27 | 1.49 / 7.4 / 14.4 | 54.0 / 26.8 / 5.7 |
+| ss_hot | 0.18 | 0.43 / 4.6 / 9.7 | 50.7 / 27.6 / 8.6 |
+| ff_cold | 0.32 | 1.11 / 8.5 / 15.3 | 59.7 / 28.0 / 4.3 |
+| ff_hot | 0.21 | 0.37 / 6.1 / 11.4 | 40.1 / 20.9 / 5.8 |
 
-After a run of 72 equal bits the eye is within 5% of its settled opening. A run of 1000 bits halves it and one of
+After a run of 72 equal bits the eye is within 5.1% of its settled opening. A run of 1000 bits halves it and one of
 4000 bits nearly closes it, because the cancellation loop takes a long run for DC light, so a line code that bounds
-the run length must be used. The drift is smaller than a first-order high-pass at the low cut-off would give (16.8% over 1000 bits at tt),
+the run length must be used. The drift is smaller than a first-order high-pass at the low cut-off would give (13.2% over 1000 bits at tt),
 because the loop's response is not first order.
 
 ## Area and power by block
