@@ -45,6 +45,17 @@ def save(figure, path):
     figure.savefig(path, dpi=DPI, metadata={"Software": None}, pil_kwargs={"optimize": True})
 
 
+def finish(figure, axes, path, ylabel, title, legend_title):
+    """Labels, grid and legend of a curve against frequency at the five corners, and the file."""
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(title=legend_title, fontsize=9)
+    figure.tight_layout()
+    save(figure, path)
+
+
 def transimpedance(runs, path):
     figure = Figure(figsize=SIZE_INCHES)
     axes = figure.subplots()
@@ -53,13 +64,8 @@ def transimpedance(runs, path):
         label = f"{corner}, {bandwidth(freq, zt) / 1e9:.2f} GHz"
         axes.semilogx(freq, 20 * np.log10(zt), label=label)
     axes.set_xlim(10e6, 50e9)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("transimpedance (dBOhm)")
-    axes.set_title(f"Transimpedance, extracted receiver\n{command('ac')}", fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(title="corner, -3 dB bandwidth", fontsize=9)
-    figure.tight_layout()
-    save(figure, path)
+    finish(figure, axes, path, "transimpedance (dBOhm)", f"Transimpedance, extracted receiver\n{command('ac')}",
+           "corner, -3 dB bandwidth")
 
 
 def supply(runs, path):
@@ -71,13 +77,8 @@ def supply(runs, path):
         axes.semilogx(freq, -20 * np.log10(gain), label=f"{corner}, {worst:.1f} dB at {at / 1e9:.2f} GHz")
     axes.axhline(20, color="black", linestyle="--", linewidth=0.8)
     axes.set_xlim(10e6, 6e9)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("rejection of v(vdd) at v(outp, outn) (dB)")
-    axes.set_title(f"Differential supply rejection, extracted receiver\n{command('supply')}", fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(title="corner, worst from 10 MHz to 5 GHz", fontsize=9)
-    figure.tight_layout()
-    save(figure, path)
+    finish(figure, axes, path, "rejection of v(vdd) at v(outp, outn) (dB)",
+           f"Differential supply rejection, extracted receiver\n{command('supply')}", "corner, worst from 10 MHz to 5 GHz")
 
 
 def noise(runs, path):

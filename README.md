@@ -96,8 +96,9 @@ against the run's own final value, so a receiver that starts in a wrong state fa
 (100 fF and 20 Ohm) has no junction of its own: with light and no supply the input node rises above the supply
 until the sinks turn on during the ramp, where a real photodiode would clamp it at its forward voltage.
 
-The whole of `.ci/run` on a fresh clone, with an empty HOME, took CI_WALL of wall time on 8 cores, of which
-`signoff run signoff/hairo.toml` took CI_HAIRO. Each configuration ends `SIGNOFF PASS`, and the lock check passes.
+The whole of `.ci/run` on a fresh clone, with an empty HOME, took 8 min 39 s of wall time on 8 cores (59 min of
+CPU), with two other single-thread simulations sharing the machine; in it the rows of `signoff run
+signoff/hairo.toml` took 440 s and its two faults 31 s. Each configuration ends `SIGNOFF PASS`, and the lock check passes.
 The figures above and the datasheet's table come from `make check` in the working tree, whose values that run
 repeats.
 
