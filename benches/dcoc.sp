@@ -7,6 +7,9 @@ HAIRO dcoc: cancellation sink current against DC light, up to and past full cont
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
+* pd held low by the host's logic, behind 1 kOhm
+vhost host 0 dc 0
+rhost host pdown 1k
 
 * photodiode with its dc light
 ipd 0 pd dc 0
@@ -14,13 +17,13 @@ cpd pd 0 100f
 rpd pd in 20
 
 * receiver chain as in hairo_rx, with an ammeter into each sink
-xbias iref ib_core ib_dcoc ib_pa ib_buf vdd 0 bias
-xcore in inr outa outr ib_core vdd 0 tia_core
+xbias iref ib_core ib_dcoc ib_pa ib_buf pdown vdd 0 bias
+xcore in inr outa outr ib_core pdown vdd 0 tia_core
 xpostamp outa outr amp_p amp_n ib_pa vdd 0 postamp
-xbuffer amp_p amp_n outp outn ib_buf vdd 0 obuf
+xbuffer amp_p amp_n outp outn ib_buf pdown vdd 0 obuf
 vsink in sink_drain 0
 vreplica inr replica_drain 0
-xdcoc outp outn sink_drain replica_drain ctl ctl ib_dcoc vdd 0 dcoc
+xdcoc outp outn sink_drain replica_drain ctl ctl ib_dcoc pdown vdd 0 dcoc
 xwires in inr outa outr amp_p amp_n outp outn ib_core ib_pa ib_buf ib_dcoc 0 hairo_wires
 cloadp outp 0 50f
 cloadn outn 0 50f

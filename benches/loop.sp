@@ -8,6 +8,9 @@ HAIRO loop: cancellation loop gain through a Tian probe between ctl and sg, and 
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
+* pd held low by the host's logic, behind 1 kOhm
+vhost host 0 dc 0
+rhost host pdown 1k
 
 * photodiode with its dc light
 ipd 0 pd dc {ipd_dc} ac 0
@@ -15,11 +18,11 @@ cpd pd 0 100f
 rpd pd iin 20
 
 * receiver chain as in hairo_fe, written out so that the sense filter's node is reached in the drawn dcoc
-xbias iref ib_core ib_dcoc ib_pa ib_buf vdd 0 bias
-xcore iin inr outa outr ib_core vdd 0 tia_core
+xbias iref ib_core ib_dcoc ib_pa ib_buf pdown vdd 0 bias
+xcore iin inr outa outr ib_core pdown vdd 0 tia_core
 xpostamp outa outr amp_p amp_n ib_pa vdd 0 postamp
-xbuffer amp_p amp_n outp outn ib_buf vdd 0 obuf
-xdcoc outp outn iin inr ctl sg ib_dcoc vdd 0 dcoc
+xbuffer amp_p amp_n outp outn ib_buf pdown vdd 0 obuf
+xdcoc outp outn iin inr ctl sg ib_dcoc pdown vdd 0 dcoc
 xwires iin inr outa outr amp_p amp_n outp outn ib_core ib_pa ib_buf ib_dcoc 0 hairo_wires
 cloadp outp 0 50f
 cloadn outn 0 50f

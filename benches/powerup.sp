@@ -4,6 +4,9 @@ HAIRO powerup: supply and 100 uA reference ramped from zero in 1 us under DC lig
 * supply and reference ramps
 vdd vdd 0 pwl(0 0 1u {vdd})
 iref vdd iref pwl(0 0 1u 100u)
+* pd held low by the host's logic, behind 1 kOhm
+vhost host 0 dc 0
+rhost host pdown 1k
 
 * photodiode with its dc light
 * The photodiode has no junction of its own, so with light and no supply the input rises to several volts until the
@@ -12,7 +15,7 @@ ipd 0 pd dc {ipd_dc}
 cpd pd 0 100f
 rpd pd iin 20
 
-xdut iin outp outn iref vdd 0 hairo_rx
+xdut iin outp outn iref pdown vdd 0 hairo_rx
 cloadp outp 0 50f
 cloadn outn 0 50f
 

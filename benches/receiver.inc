@@ -3,11 +3,14 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
+* pd held low by the host's logic, behind 1 kOhm
+vhost host 0 dc 0
+rhost host pdown 1k
 
 * photodiode capacitance and series resistance; each bench adds its current into pd
 cpd pd 0 100f
 rpd pd iin 20
 
-xdut iin outp outn iref vdd 0 hairo_rx
+xdut iin outp outn iref pdown vdd 0 hairo_rx
 cloadp outp 0 50f
 cloadn outn 0 50f

@@ -1,4 +1,4 @@
-.subckt bias iref ib_core ib_dcoc ib_pa ib_buf vdd vss
+.subckt bias iref ib_core ib_dcoc ib_pa ib_buf pd vdd vss
 
 * nmos reference
 * The resistor lifts the cascode gate 0.2 V above gn, so every NMOS mirror keeps about 0.2 V on its bottom device
@@ -26,5 +26,18 @@ xmpc3 ib_buf cp p3 vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=3.04p ps=34.72
 * sunk leg
 xmn2 n2 gn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 10 uA
 xmnc2 ib_dcoc iref n2 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 10 uA
+
+* power-down
+* pd high sinks the reference, which turns every NMOS mirror off, and lifts the PMOS mirror's gates to vdd. Each
+* output is then held at the rail its own block's mirror input sits on when idle.
+xinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter for the pull-ups, edges under 1 ns into their gates
+xinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; inverter, half the pmos width
+xsref iref pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 100 uA to vss under 50 mV at ss_cold
+xsgp gp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pmos mirror gate to vdd
+xscp cp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pmos cascode gate to vdd
+xscore ib_core pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; input stage's diode to vss
+xspa ib_pa pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; post-amplifier's diode to vss
+xsbuf ib_buf pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; buffer's diode to vss
+xsdcoc ib_dcoc pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; loop's pmos diode to vdd
 
 .ends bias

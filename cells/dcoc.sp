@@ -1,4 +1,4 @@
-.subckt dcoc senp senn in inr ctl sg ib vdd vss
+.subckt dcoc senp senn in inr ctl sg ib pd vdd vss
 
 * sense filters
 * each filter is drawn as two halves, interleaved with the other's
@@ -30,7 +30,7 @@ xdriver ctl first vss vss sg13_lv_nmos w=8u l=6u ng=4 as=2.12p ad=1.52p ps=14.12
 
 * compensation
 xnull first zero vss rppd w=0.5u l=58u ; 30 kohm, zero in the left half plane
-xmiller zero ctl cap_cmim w=47u l=47u ; 3.3 pF sets the 0.25 MHz crossover at tt
+xmiller zero ctl cap_cmim w=38.4u l=38.4u ; 2.2 pF sets the 0.37 MHz crossover at tt, for a wake within 2 us
 
 * main sink
 * the cap on sg shunts the output stage noise above 10 MHz, which would
@@ -44,5 +44,13 @@ xreplica inr gate replica_source vss sg13_lv_nmos w=10u l=0.5u ng=4 as=3.4p ad=1
 xredegen replica_source vss vss rppd w=2u l=3u ; matches xdegen
 xrediode gate gate diode_source vss sg13_lv_nmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 70 uA in the replica from 7 uA, 1.2 um to match the replica's narrow fingers
 xrediodeg diode_source vss vss rppd w=2u l=32u ; ten times xdegen
+
+* power-down
+xinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter for the tail pull-up
+xinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; inverter
+xotail tail pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pair and its well at vdd
+xofirst first pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; driver off
+xoctl ctl pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; sink off, control line held
+xogate gate pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; replica off
 
 .ends dcoc

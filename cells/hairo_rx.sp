@@ -16,15 +16,15 @@ cw_ib_dcoc ib_dcoc vss 12.31f
 .ends hairo_wires
 
 * cancellation loop open at ctl and sg
-.subckt hairo_fe iin outp outn iref ctl sg vdd vss
-xbias iref ib_core ib_dcoc ib_pa ib_buf vdd vss bias
-xcore iin inr outa outr ib_core vdd vss tia_core
+.subckt hairo_fe iin outp outn iref pd ctl sg vdd vss
+xbias iref ib_core ib_dcoc ib_pa ib_buf pd vdd vss bias
+xcore iin inr outa outr ib_core pd vdd vss tia_core
 xpostamp outa outr amp_p amp_n ib_pa vdd vss postamp
-xbuffer amp_p amp_n outp outn ib_buf vdd vss obuf
-xdcoc outp outn iin inr ctl sg ib_dcoc vdd vss dcoc
+xbuffer amp_p amp_n outp outn ib_buf pd vdd vss obuf
+xdcoc outp outn iin inr ctl sg ib_dcoc pd vdd vss dcoc
 xwires iin inr outa outr amp_p amp_n outp outn ib_core ib_pa ib_buf ib_dcoc vss hairo_wires
 .ends hairo_fe
 
-.subckt hairo_rx iin outp outn iref vdd vss
-xfe iin outp outn iref ctl ctl vdd vss hairo_fe
+.subckt hairo_rx iin outp outn iref pd vdd vss
+xfe iin outp outn iref pd ctl ctl vdd vss hairo_fe
 .ends hairo_rx

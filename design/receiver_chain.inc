@@ -3,16 +3,19 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
+* pd held low by the host's logic, behind 1 kOhm
+vhost host 0 dc 0
+rhost host pdown 1k
 
 * photodiode parasitics
 cpd pd 0 100f
 rpd pd in 20
 
-xbias iref ib_core ib_dcoc ib_pa ib_buf vdd 0 bias
-xcore in inr outa outr ib_core vdd 0 tia_core
+xbias iref ib_core ib_dcoc ib_pa ib_buf pdown vdd 0 bias
+xcore in inr outa outr ib_core pdown vdd 0 tia_core
 xpostamp outa outr amp_p amp_n ib_pa vdd 0 postamp
-xbuffer amp_p amp_n outp outn ib_buf vdd 0 obuf
-xdcoc outp outn in inr ctl ctl ib_dcoc vdd 0 dcoc
+xbuffer amp_p amp_n outp outn ib_buf pdown vdd 0 obuf
+xdcoc outp outn in inr ctl ctl ib_dcoc pdown vdd 0 dcoc
 xwires in inr outa outr amp_p amp_n outp outn ib_core ib_pa ib_buf ib_dcoc 0 hairo_wires
 cloadp outp 0 50f
 cloadn outn 0 50f

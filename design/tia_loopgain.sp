@@ -5,8 +5,11 @@ tia booster loop gain at the gate of m1
 
 * supplies and bias
 vdd vdd 0 {vdd}
+* pd held low by the host's logic, behind 1 kOhm
+vhost host 0 dc 0
+rhost host pdown 1k
 iib vdd ib 20u
-xcore in inr outa outr ib vdd 0 tia_core
+xcore in inr outa outr ib pdown vdd 0 tia_core
 
 * photodiode parasitics, dcoc sinks and postamp input
 .include design/tia_harness.sp

@@ -4,9 +4,12 @@ tia_core operating point
 
 * supplies and bias
 vdd vdd 0 {vdd}
+* pd held low by the host's logic, behind 1 kOhm
+vhost host 0 dc 0
+rhost host pdown 1k
 vcore vddc 0 {vdd}
 iib vdd ib 20u
-xcore in inr outa outr ib vddc 0 tia_core
+xcore in inr outa outr ib pdown vddc 0 tia_core
 
 * photodiode parasitics, dcoc sinks and postamp input
 .include design/tia_harness.sp

@@ -454,6 +454,9 @@ def chain(title, header, netlist):
 vdd vdd 0 {{vdd}}
 vsupply vdd supply 0
 iref vdd iref 100u
+* pd held low by the host's logic, behind 1 kOhm
+vhost host 0 dc 0
+rhost host pdown 1k
 
 * photodiode
 ipd 0 pd dc 0 ac 1
@@ -463,11 +466,11 @@ rpd pd iin {PD_RESISTANCE:g}
 * chain as in hairo_rx, with ammeters into the core and the cancellation sink
 vcore iin core_in 0
 vsink iin sink_in 0
-xbias iref ib_core ib_dcoc ib_pa ib_buf supply 0 bias
-xcore core_in inr outa outr ib_core supply 0 tia_core
+xbias iref ib_core ib_dcoc ib_pa ib_buf pdown supply 0 bias
+xcore core_in inr outa outr ib_core pdown supply 0 tia_core
 xpostamp outa outr amp_p amp_n ib_pa supply 0 postamp
-xbuffer amp_p amp_n outp outn ib_buf supply 0 obuf
-xdcoc outp outn sink_in inr ctl ctl ib_dcoc supply 0 dcoc
+xbuffer amp_p amp_n outp outn ib_buf pdown supply 0 obuf
+xdcoc outp outn sink_in inr ctl ctl ib_dcoc pdown supply 0 dcoc
 xwires core_in inr outa outr amp_p amp_n outp outn ib_core ib_pa ib_buf ib_dcoc 0 hairo_wires
 cloadp outp 0 {LOAD_CAPACITANCE:g}
 cloadn outn 0 {LOAD_CAPACITANCE:g}
