@@ -107,6 +107,7 @@ records: $(GDS)
 prbs:
 	$(PYTHON) -m hairo.prbs benches/prbs7.inc
 	$(PYTHON) -m hairo.prbs --level-param ipd_pp design/prbs7_level.inc
+	$(PYTHON) -m hairo.prbs --start 2.3e-6 --grid benches/burst_prbs7.inc
 
 # interface figures and the two load variants, recorded in doc/runs and never part of make check
 RECORD := $(PYTHON) design/record_sim.py

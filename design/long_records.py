@@ -118,6 +118,9 @@ pre_osdi hairo_rx.osdi
 
 vdd vdd 0 {{vdd}}
 iref vdd iref 100u
+* pd held low by the host's logic, behind 1 kOhm
+vhost host 0 dc 0
+rhost host pdown 1k
 
 * photodiode
 cpd pd 0 100f

@@ -22,6 +22,7 @@ PD_CAPACITANCE = 100e-15
 PD_RESISTANCE = 20.0
 LOAD_CAPACITANCE = 50e-15
 REFERENCE_CURRENT = 100e-6
+CLAMP_CURRENT = 1e-3
 
 # The signal blocks are fitted above the loop and the booster coupling, their low-frequency side below OUT's pole.
 SIGNAL_BAND = (50e6, 15e9)
@@ -372,6 +373,27 @@ def read_blocks(folder):
     }
 
 
+def single_row(path, *names):
+    """The named values of a one-row wrdata file, written by an operating point."""
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        header, values = lines[0], [float(value) for value in lines[1]]
+        if len(lines) != 2 or len(values) != len(header):
+            raise ValueError("not one row")
+        return [values[header.index(name)] for name in names]
+    except (OSError, IndexError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def read_power_down(folder):
+    """Supply current, reference input and input clamp of the chain with pd high, the clamp under 1 mA of light."""
+    supply, reference = single_row(folder / "off.dat", "supply_off", "iref_off")
+    (clamp,) = single_row(folder / "clamp.dat", "clamp")
+    if reference <= 0 or clamp <= 0:
+        raise MeasurementError("with pd high the reference or the input sits at or under ground")
+    return {"idd_off": max(supply, 0.0), "rclamp": clamp / CLAMP_CURRENT, "rref_off": reference / REFERENCE_CURRENT}
+
+
 def read_operating_point(folder):
     """Levels and the supply current, each the mean over the last 2 ns of a short transient with no light."""
     path = folder / "op.dat"
@@ -414,6 +436,7 @@ def fit_model(folder):
     parameters.update(loop)
     parameters.update(noise_parameters)
     parameters.update(read_operating_point(folder))
+    parameters.update(read_power_down(folder))
     parameters["zt"] = parameters.pop("zt_core") * parameters.pop("gain_pa") * parameters.pop("gain_buf")
     if parameters["zt"] <= 0:
         raise MeasurementError("the fitted chain has no positive transimpedance")
@@ -541,6 +564,17 @@ let outp = v(outp)
 let outn = v(outn)
 let iref = v(iref)
 wrdata op.dat supply vin outp outn iref
+destroy all
+let high = @vdd[dc]
+alter @vhost[dc] = $&high
+op
+let supply_off = vsupply#branch
+let iref_off = v(iref)
+wrdata off.dat supply_off iref_off
+alter @ipd[dc] = 1e-3
+op
+let clamp = v(iin)
+wrdata clamp.dat clamp
 .endc
 .end
 """
@@ -562,6 +596,9 @@ pre_osdi {osdi}
 
 vdd vdd 0 {{vdd}}
 iref vdd iref 100u
+* pd held low by the host's logic, behind 1 kOhm
+vhost host 0 dc 0
+rhost host pdown 1k
 
 * photodiode current
 ipd 0 pd dc 0 ac 1
@@ -609,7 +646,7 @@ wrdata zt.dat zt
 def instance_include(parameters, corner, name="hairo_rx_fit"):
     lines = [f"* hairo_rx model fitted by model/fit.py at {corner}; load its compiled hairo_rx.osdi with pre_osdi",
              f".model {name} hairo_rx",
-             f"ndut iin outp outn iref vdd 0 {name}"]
+             f"ndut iin outp outn iref pdown vdd 0 {name}"]
     lines += [f"+ {key}={value:.9g}" for key, value in parameters.items()]
     return "\n".join(lines) + "\n"
 

@@ -4,9 +4,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module hairo_rx(iin, outp, outn, iref, vdd, vss);
-    inout iin, outp, outn, iref, vdd, vss;
-    electrical iin, outp, outn, iref, vdd, vss;
+module hairo_rx(iin, outp, outn, iref, pd, vdd, vss);
+    inout iin, outp, outn, iref, pd, vdd, vss;
+    electrical iin, outp, outn, iref, pd, vdd, vss;
     electrical boost, boost_rate, couple, zt_low, core, core_rate, amp, amp_rate, amp_far;
     electrical loop, loop_filter, loop_rate, rise;
 
@@ -90,9 +90,19 @@ module hairo_rx(iin, outp, outn, iref, vdd, vss);
     (* type="instance", units="Ohm", desc="resistance of the reference input" *)
     parameter real rref = 5.6e3 from (0:inf);
 
-    real v, i_boost, i_signal, drive, v_core, v_pair, e, sense, i_loop;
+    // power-down
+    (* type="instance", units="A", desc="current into vdd with pd high" *)
+    parameter real idd_off = 0.2e-6 from [0:inf);
+    (* type="instance", units="Ohm", desc="input clamp with pd high" *)
+    parameter real rclamp = 80 from (0:inf);
+    (* type="instance", units="Ohm", desc="reference sink with pd high" *)
+    parameter real rref_off = 500 from (0:inf);
+
+    real v, i_boost, i_signal, drive, v_core, v_pair, e, sense, i_loop, on;
 
     analog begin
+        // on is 1 with pd low and 0 with pd high, a smooth step at half the supply; the wake-up is not modelled
+        on = 1 / (1 + limexp((V(pd, vss) - 0.5 * V(vdd, vss)) / (0.02 * V(vdd, vss) + 1e-3)));
         v = V(iin, vss) - vin;
 
         // booster
@@ -124,8 +134,8 @@ module hairo_rx(iin, outp, outn, iref, vdd, vss);
 
         // buffer
         e = V(amp_far, vss) + ddt(V(amp_far, vss)) / (`M_TWO_PI * fz_buf);
-        I(outp, vss) <+ (V(outp, vss) - vcm - 0.5 * e) / rout + cout * ddt(V(outp, vss));
-        I(outn, vss) <+ (V(outn, vss) - vcm + 0.5 * e) / rout + cout * ddt(V(outn, vss));
+        I(outp, vss) <+ (V(outp, vss) - on * (vcm + 0.5 * e) - (1 - on) * V(vdd, vss)) / rout + cout * ddt(V(outp, vss));
+        I(outn, vss) <+ (V(outn, vss) - on * (vcm - 0.5 * e) - (1 - on) * V(vdd, vss)) / rout + cout * ddt(V(outn, vss));
 
         // cancellation loop
         sense = V(outp, outn) - vos;
@@ -135,7 +145,7 @@ module hairo_rx(iin, outp, outn, iref, vdd, vss);
             + ddt(V(loop_rate, vss)) / (`M_TWO_PI * f_loop_filter) - V(loop, vss);
         i_loop = g_loop * (V(loop_filter, vss) + ddt(V(loop_filter, vss)) / (`M_TWO_PI * fz_loop));
 
-        I(iin, vss) <+ i_signal + i_loop;
+        I(iin, vss) <+ on * (i_signal + i_loop) + (1 - on) * V(iin, vss) / rclamp;
 
         // input noise
         // The rise is the derivative of a noise voltage, because a noise current into a resistive internal node did
@@ -146,7 +156,8 @@ module hairo_rx(iin, outp, outn, iref, vdd, vss);
         I(iin, vss) <+ ddt(V(rise, vss)) / (`M_TWO_PI * 1e9);
 
         // supply and reference
-        I(vdd, vss) <+ idd;
-        I(iref, vss) <+ V(iref, vss) / rref;
+        I(vdd, vss) <+ on * idd + (1 - on) * idd_off;
+        I(iref, vss) <+ on * V(iref, vss) / rref + (1 - on) * V(iref, vss) / rref_off;
+        I(pd, vss) <+ 0;
     end
 endmodule

@@ -18,7 +18,7 @@ KNOWN = {
     "gain_buf": 0.837, "fz_buf": 29e9, "rout": 282.0, "cout": 35e-15, "vcm": 0.4, "vos": 2e-4,
     "g_loop": 0.97, "f_loop": 396.0, "f_loop_filter": 6.2e6, "q_loop_filter": 0.83, "fz_loop": 21e6,
     "in_white": 18.8e-12, "in_rise": 4.5e-12, "in_flicker": 2.7e-12,
-    "idd": 2.817e-3, "rref": 5568.0,
+    "idd": 2.817e-3, "rref": 5568.0, "idd_off": 0.2e-6, "rclamp": 80.0, "rref_off": 520.0,
 }
 
 
@@ -97,6 +97,9 @@ def write_blocks(folder, table_writer, p=KNOWN):
     table_writer(folder / "op.dat", {
         "time": time, "supply": p["idd"] * flat, "vin": p["vin"] * flat, "outp": (p["vcm"] + p["vos"] / 2) * flat,
         "outn": (p["vcm"] - p["vos"] / 2) * flat, "iref": p["rref"] * fit.REFERENCE_CURRENT * flat})
+    (folder / "off.dat").write_text(
+        f" supply_off iref_off\n {p['idd_off']:.9e} {p['rref_off'] * fit.REFERENCE_CURRENT:.9e}\n")
+    (folder / "clamp.dat").write_text(f" clamp\n {p['rclamp'] * fit.CLAMP_CURRENT:.9e}\n")
 
 
 def assert_close(found, names, rel):
@@ -166,7 +169,7 @@ def test_the_include_holds_every_model_parameter():
     text = fit.instance_include(parameters, "tt")
     written = [line[2:].split("=")[0] for line in text.splitlines() if line.startswith("+ ")]
     assert written == list(fit.model_parameters())
-    assert "ndut iin outp outn iref vdd 0 hairo_rx_fit" in text
+    assert "ndut iin outp outn iref pdown vdd 0 hairo_rx_fit" in text
 
 
 def test_known_input_is_stable_and_a_negative_dc_resistance_is_not():

@@ -97,3 +97,24 @@ def test_committed_level_pattern_is_the_generator_output():
     stream = io.StringIO()
     prbs.write_source(stream, level_param="ipd_pp")
     assert committed == stream.getvalue()
+
+
+def test_committed_burst_pattern_is_the_generator_output(tmp_path):
+    from pathlib import Path
+
+    committed = (Path(__file__).parents[1] / "benches" / "burst_prbs7.inc").read_text()
+    written = tmp_path / "burst.inc"
+    assert prbs.main([str(written), "--start", "2.3e-6", "--grid"]) == 0
+    assert committed == written.read_text()
+
+
+def test_burst_pattern_keeps_its_start_and_its_grid_spans_the_bits(tmp_path):
+    written = tmp_path / "burst.inc"
+    prbs.main([str(written), "--start", "2.3e-6", "--grid"])
+    bits, unit_interval, start = prbs.read_header(written)
+    assert start == pytest.approx(2.3e-6)
+    grid = [line for line in written.read_text().splitlines() if line.startswith("+ ") and line.endswith("m")]
+    first = float(grid[0].split()[1].rstrip("p")) * 1e-12
+    last = float(grid[-1].split()[1].rstrip("p")) * 1e-12
+    assert first <= start - unit_interval / 2
+    assert last >= start + len(bits) * unit_interval
