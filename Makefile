@@ -14,7 +14,7 @@ PLOT_RUNS := build/plots/runs
 
 .PHONY: typical check test signoff layout plot floorplan model datasheet design crossings records prbs clean interface \
 	interface-configs light-range output-swing supply-rejection overload-eye block-power input-pmos-load \
-	postamp-pmos-load
+	postamp-pmos-load light-wake
 
 typical:
 	@mkdir -p build
@@ -53,7 +53,7 @@ datasheet: $(GDS)
 	@worst=$$($(PYTHON) doc/datasheet.py --worst eye $(CONFIGS)) || exit 1; \
 	rm -rf $(PLOT_RUNS); mkdir -p $(PLOT_RUNS); \
 	eyes=tt; [ "$$worst" = tt ] || eyes="tt $$worst"; \
-	for run in $(foreach corner,$(CORNERS),ac@$(corner) noise@$(corner) supply@$(corner)) $$(for corner in $$eyes; do echo eye@$$corner; done) loop@tt; do \
+	for run in $(foreach corner,$(CORNERS),ac@$(corner) noise@$(corner) supply@$(corner) wake@$(corner)) $$(for corner in $$eyes; do echo eye@$$corner; done) loop@tt; do \
 	    bench=$${run%@*}; corner=$${run#*@}; samples=; [ $$bench = eye ] && samples="--samples 0"; \
 	    echo "== $(SIGNOFF) sim signoff/hairo.toml $$bench --corner $$corner $$samples -j 2"; \
 	    $(SIGNOFF) sim signoff/hairo.toml $$bench --corner $$corner $$samples -j 2 > $(PLOT_RUNS)/$$bench-$$corner.log 2>&1 \
@@ -117,11 +117,11 @@ VARIANTS := build/design/tia_core_pmos_load.sp build/design/postamp_pmos_load.sp
 # each record already runs two simulations at once, so make -j must not start several records
 .NOTPARALLEL:
 
-interface: light-range output-swing supply-rejection overload-eye block-power input-pmos-load postamp-pmos-load
+interface: light-range output-swing supply-rejection overload-eye block-power input-pmos-load postamp-pmos-load light-wake
 
 interface-configs: $(GDS) $(VARIANTS)
 	@for config in design/interface.toml design/schematic.toml design/input_pmos_load.toml \
-	    design/postamp_pmos_load.toml; do $(SIGNOFF) validate $$config || exit 1; done
+	    design/postamp_pmos_load.toml design/power_down.toml; do $(SIGNOFF) validate $$config || exit 1; done
 
 light-range: interface-configs
 	$(RECORD) doc/runs/light_range.txt --target $@ \
@@ -151,6 +151,12 @@ overload-eye: interface-configs
 	    --note "The PRBS7 of the eye bench at ipd_pp peak-to-peak, starting at the pattern's mean. The 100 uA runs repeat the eye bench." \
 	    --note "eye_centre_mv is the level midway between the lowest one and the highest zero at the best sampling delay." \
 	    --sim "design/interface.toml overload --corner tt,ss_cold --at ipd_pp=100e-6,500e-6,1e-3"
+
+light-wake: interface-configs
+	$(RECORD) doc/runs/light_wake.txt --target $@ \
+	    --note "pd falls at 0.3 us under 1 mA of DC light, which ramps to 200 uA from 3.3 to 3.4 us; the run ends at 7.4 us." \
+	    --note "over_rail_us is the time v(iin) spends above vdd after the edge; recovery_us runs from the end of the ramp until |v(outp, outn)| stays under 10 mV." \
+	    --sim "design/power_down.toml recovery --corner $(CORNER_LIST)"
 
 block-power: interface-configs
 	$(RECORD) doc/runs/block_power.txt --target $@ \

@@ -15,6 +15,7 @@ from hairo.noise import integrated_rms
 from hairo.prbs import read_header
 from hairo.supply import worst_rejection
 from hairo.table import MeasurementError, read_columns
+from hairo.wake import OUTPUT_BOUND, edges
 
 CONFIG = "signoff/hairo.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -153,6 +154,35 @@ def loop(runs, path, corner="tt"):
     save(figure, path)
 
 
+def wake(runs, path, light="0.0002"):
+    figure = Figure(figsize=SIZE_INCHES)
+    output, current = figure.subplots(2, 1, sharex=True)
+    for corner in CORNERS:
+        folder = run_folder(runs, "wake", f"{corner}_ipd_dc_{light}")
+        time, vout, supply_current, host, rail = read_columns(
+            folder / "wake.dat", "time", "vout", "current", "host", "rail")
+        fall, rise = edges(time, host, rail)
+        shown = (time >= fall - 0.2e-6) & (time < rise)
+        after = (time[shown] - fall) * 1e6
+        output.plot(after, vout[shown] * 1e3, label=corner)
+        current.plot(after, supply_current[shown] * 1e3)
+    for bound in (OUTPUT_BOUND, -OUTPUT_BOUND):
+        output.axhline(bound * 1e3, color="black", linestyle="--", linewidth=0.8)
+    output.axvline(2, color="black", linewidth=0.8)
+    current.axvline(2, color="black", linewidth=0.8)
+    output.set_ylim(-40, 200)
+    output.set_ylabel("v(outp, outn) (mV)")
+    current.set_ylabel("supply current (mA)")
+    current.set_xlabel("time from the falling edge of pd (us)")
+    for axes in (output, current):
+        axes.grid(True, alpha=0.3)
+    output.legend(title="corner", fontsize=9)
+    output.set_title(f"Wake-up under {float(light) * 1e6:g} uA of DC light, extracted receiver\n{command('wake')}",
+                     fontsize=10)
+    figure.tight_layout()
+    save(figure, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", type=Path, help="folder of copied runs, as runs/BENCH/CORNER")
@@ -165,6 +195,7 @@ def main(argv=None):
         supply(arguments.runs, arguments.output / "supply.png")
         eye(arguments.runs, arguments.eye, arguments.output / "eye.png")
         loop(arguments.runs, arguments.output / "loop.png")
+        wake(arguments.runs, arguments.output / "wake.png")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
