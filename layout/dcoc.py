@@ -5,11 +5,24 @@ Usage: $PYTHON_EXE layout/dcoc.py OUT.gds
 
 import sys
 
-from kit import UNIT_GAP, Channel, Column, Drawing, Resistor, Row, main, metal2_pad, nmos, pmos, well
+from kit import UNIT_GAP, Channel, Column, Drawing, Mos, Resistor, Row, main, metal2_pad, nmos, pmos, well
+
+MILLER = 38.4
+
+
+class Switch(Mos):
+    """A minimum-length device with no gate contact of its own: the block joins its gate in poly."""
+
+    def __init__(self, kind, fingers, finger_width, strips, gate, bar="above"):
+        super().__init__(kind, fingers, finger_width, 0.13, strips, gate, bar)
+
+    def contacts(self):
+        return []
 
 
 def build():
     drawing = Drawing("dcoc")
+    right_x = 0.6 + MILLER + 2.0
 
     # sink row: sink and replica interleaved ABAB, so that each is the other's mirror image about the centre
     sink = lambda: nmos(2, 2.5, 0.5, ["sink_source", "in", "sink_source"], "sg")
@@ -26,10 +39,11 @@ def build():
                      gaps=[1.0, UNIT_GAP, UNIT_GAP])
 
     # input pair in its own well, ABBA between dummies, under the hold capacitors
+    # its offset from the hold caps keeps its tail pins clear of the bias mirror's gate drains
     pair_dummy = lambda: pmos(1, 2.0, 2.0, ["tail", "tail"], "tail")
     pair_row = Row([pair_dummy(), pmos(1, 2.0, 2.0, ["first", "tail"], "senp_lp"),
                     pmos(2, 2.0, 2.0, ["tail", "mirror", "tail"], "senn_lp"),
-                    pmos(1, 2.0, 2.0, ["tail", "first"], "senp_lp"), pair_dummy()], x=47.0)
+                    pmos(1, 2.0, 2.0, ["tail", "first"], "senp_lp"), pair_dummy()], x=right_x - 1.6)
 
     # bias mirror: diode, tail, output source and replica leg interleaved on one gate
     # the row is split at a well tap in the middle, which keeps every p+ region within 20 um of a tap (LU.a)
@@ -45,8 +59,8 @@ def build():
         "sink": Channel("sink", {"sg": 0, "gate": 1, "sink_source": 2, "diode_source": 2, "replica_source": 3,
                                  "vss": 4}),
         "degeneration": Channel("degeneration", {"vss": 0}),
-        "mirror": Channel("mirror", {"ctl": 0, "mirror": 1, "first": 2}),
-        "pair": Channel("pair", {"senp_lp": 0, "senn_lp": 1, "gate": 2, "tail": 3, "ctl": 4, "ib": 5}),
+        "mirror": Channel("mirror", {"ctl": 0, "mirror": 1, "vss": 1, "first": 2}),
+        "pair": Channel("pair", {"senp_lp": 0, "senn_lp": 1, "gate": 2, "tail": 3, "ctl": 4, "pd": 4, "ib": 5}),
         "supply": Channel("supply", {"vdd": 0}),
     }
     sink_row.connect(channels["in"], channels["sink"], down={"in", "inr"})
@@ -86,17 +100,59 @@ def build():
     # wells and taps of the pmos rows
     well(drawing, pair_row, [pair_row.right + 0.3], "tail", channels["pair"])
     middle_tap = source_row.places[2][1] - 2.0
-    well(drawing, source_row, [-1.9, middle_tap, source_row.right + 0.3], "vdd", channels["supply"])
+    source_tap = source_row.right + 0.3
+    well(drawing, source_row, [-1.9, middle_tap, source_tap], "vdd", channels["supply"])
+
+    # power-down switches right of the pair: the pulls and the inverter on one pd bar, then the tail header
+    # the pulls' first strip stands over the load mirror's outer first strip, so both pins share one via
+    pulls = nmos(2, 0.5, 0.13, ["first", "vss", "ctl"], "pd")
+    holds = Switch("nmos", 2, 0.5, ["gate", "vss", "pdb"], "pd")
+    inverter = Switch("pmos", 1, 1.0, ["pdb", "vdd"], "pd")
+    header = Switch("pmos", 1, 0.5, ["vdd", "tail"], "pdb", bar="below")
+    top = pair_row.bottom + pair_row.margin_below + 1.0
+    pulls.x, pulls.y = mirror_row.strip(2, 4) - 0.15, top - 0.5
+    holds.x, holds.y = pulls.x + pulls.width + UNIT_GAP, top - 0.5
+    inverter.x, inverter.y = holds.x + holds.width + 0.7, top - 1.0
+    header.x, header.y = inverter.x + inverter.width + UNIT_GAP, top - 1.0
+    for unit in (pulls, holds, inverter, header):
+        unit.draw(drawing)
+    bar = pulls.bar_y()
+    drawing.box("GatPoly", pulls.x + 0.34, bar - 0.15, inverter.x + 0.47, bar + 0.15)
+    for k, net in enumerate(pulls.strips):
+        channels["mirror"].pin(net, pulls.strip_x(k), pulls.y)
+    channels["pair"].pin("pd", pulls.contacts()[0], bar)
+    channels["pair"].pin("gate", holds.strip_x(0), top)
+    channels["mirror"].pin("vss", holds.strip_x(1), holds.y)
+    channels["pair"].pin("tail", header.strip_x(1), header.y + header.finger_width)
+
+    # pdb: the drains joined across the well edge, the header's gate run in poly under the inverter
+    contact_x, contact_y = inverter.x - 0.35, inverter.y - 0.57
+    drawing.box("Metal1", holds.strip_x(2), top - 0.37, inverter.strip_x(0), top - 0.17)
+    drawing.box("Metal1", contact_x - 0.1, contact_y, contact_x + 0.1, top - 0.17)
+    drawing.via("GatPoly", "Metal1", contact_x, contact_y)
+    drawing.box("GatPoly", contact_x - 0.15, contact_y - 0.15, header.x + 0.47, contact_y + 0.15)
+
+    # their well and tap, tied to the bias mirror's right tap
+    tap_x = header.x + header.width + 0.3
+    drawing.box("NWell", inverter.x - 0.31, inverter.y - 0.31, tap_x + 1.24, top + 0.31)
+    drawing.box("pSD", inverter.x - 0.18, inverter.y - 0.3, header.x + header.width + 0.18, top + 0.3)
+    drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, tap_x, inverter.y)
+    drop = (inverter.x + inverter.width + header.x) / 2
+    strap = contact_y - 0.6
+    riser = tap_x + 0.2
+    source_active = source_row.bottom + source_row.margin_below
+    drawing.box("Metal1", inverter.strip_x(1), inverter.y + 0.08, header.strip_x(0), inverter.y + 0.28)
+    drawing.box("Metal1", drop - 0.1, strap - 0.1, drop + 0.1, inverter.y + 0.28)
+    drawing.box("Metal1", drop - 0.1, strap - 0.1, riser + 0.2, strap + 0.1)
+    drawing.box("Metal1", riser - 0.2, strap - 0.1, riser + 0.2, source_active + 0.7)
+    drawing.box("Metal1", source_tap + 0.5, source_active + 0.3, riser + 0.2, source_active + 0.7)
 
     # top band: the nulling resistor along the band's edge, the Miller cap above it, on the right the quiet cap
     # over the sense filters over the hold caps
     null = Resistor(drawing, "rppd", 0.5, 58.0, 2.0, band_top + 0.8, rotation=90)
     zero_head, first_head = sorted(null.heads, key=lambda head: head.center().x)
     miller_y = null.box.top + 1.8
-    drawing.pcell("cmim", {"w": "47u", "l": "47u"}, 0.6, miller_y)
-    right_x = 0.6 + 47.0 + 2.0
-    quiet_y = miller_y + 47.0 - 26.0
-    drawing.pcell("cmim", {"w": "26u", "l": "26u"}, right_x, quiet_y)
+    drawing.pcell("cmim", {"w": f"{MILLER}u", "l": f"{MILLER}u"}, 0.6, miller_y)
     hold_y = band_top + 6.0
     hold_x = {"senp_lp": right_x, "senn_lp": right_x + 9.3 + 1.4}
     for x in hold_x.values():
@@ -110,6 +166,8 @@ def build():
         stripe = Resistor(drawing, "rhigh", 0.5, 18.0, right_x + 0.4, stripe_y, rotation=90)
         stripes[name] = sorted(stripe.heads, key=lambda head: head.center().x)
         stripe_y = stripe.box.top + 0.7
+    quiet_y = stripe_y + 1.2
+    drawing.pcell("cmim", {"w": "26u", "l": "26u"}, right_x, quiet_y)
     middle = {net: [stripes[net][0].center(), stripes[net[:4] + "_lp"][0].center()] for net in ("senp", "senn")}
     low, high = sorted(middle["senn"], key=lambda point: point.y)
     drawing.box("Metal1", low.x - 0.13, low.y, low.x + 0.13, high.y)
@@ -165,6 +223,9 @@ def build():
 
     # substrate ring, its vss tracks and bottom plates tied to it, then the ports out to the outline
     ring = drawing.tie_ring()
+    y = channels["mirror"].track_y("vss")
+    drawing.box("Metal2", channels["mirror"].spans["vss"][1], y - 0.15, ring.right - 0.2, y + 0.15)
+    drawing.via("Metal1", "Metal2", ring.right - 0.5, y)
     for channel in (channels["sink"], channels["degeneration"]):
         y = channel.track_y("vss")
         low, high = channel.spans["vss"]
@@ -185,8 +246,8 @@ def build():
         y = channel.track_y(net)
         drawing.box("Metal2", x - 0.15, ring.bottom, x + 0.15, y)
         ports[net] = ("Metal2", x, ring.bottom + 0.15)
-    for net, channel in (("sg", channels["sink"]), ("ctl", channels["mirror"]), ("ib", channels["pair"]),
-                         ("vdd", channels["supply"])):
+    for net, channel in (("sg", channels["sink"]), ("ctl", channels["mirror"]), ("pd", channels["pair"]),
+                         ("ib", channels["pair"]), ("vdd", channels["supply"])):
         y = channel.track_y(net)
         drawing.box("Metal2", channel.spans[net][1], y - 0.15, ring.right, y + 0.15)
         ports[net] = ("Metal2", ring.right - 0.15, y)
