@@ -180,8 +180,8 @@ or from the model or the schematic where the row says so. Each comes from the ru
        its devices are renamed, so those runs would be void and ``offset`` and the loop rows would fail.
      - Medium
      - Both benches write out the chain of ``hairo_fe``. The offset bench reads each sink's current through an
-       ammeter in series with its drain, outside the block; the loop bench reads ``senp_lp``, a net that the
-       drawn ``dcoc`` labels, so its extraction keeps the name.
+       ammeter in series with its drain, outside the block; the loop bench reads ``senp_lp``, whose name the
+       extracted ``dcoc`` keeps from the schematic through the LVS match (the drawing holds no label on it).
      - Locked row ``offset`` over the 40 samples (-4.55 to 5.50 mV, within +-10 mV) and the loop rows at every
        corner at 0 and 200 uA (phase margin 91.0 degrees at ff_hot and 200 uA, at least 60), ``dcoc`` drawn.
    * - 22
