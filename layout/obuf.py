@@ -1,11 +1,12 @@
-"""Draw obuf, the NMOS source followers with their sinks and bias diode, from the kit's SG13_dev PCells.
+"""Draw obuf, the NMOS source followers with their sinks, bias diode and power-down pull-ups, from the kit's SG13_dev
+PCells.
 
 Usage: $PYTHON_EXE layout/obuf.py OUT.gds
 """
 
 import sys
 
-from kit import Drawing, main, size
+from kit import Drawing, main, pmos, size
 
 TRACK = 0.3
 PITCH = 0.6
@@ -13,6 +14,8 @@ EDGE = 0.93
 PAD = 0.4
 GAP = 0.6
 FOLLOWER_FINGER = 6.0
+PULL_UP_SPACE = 0.75
+VDD_RISER = 5.6
 
 
 # wiring
@@ -160,7 +163,53 @@ def build():
     horizontal(drawing, "Metal2", y_ib, -8.3, 8.3)
     horizontal(drawing, "Metal2", i_inp, strips[2], strips[6])
     horizontal(drawing, "Metal2", i_inn, strips[4], strips[8])
-    horizontal(drawing, "Metal1", top_vdd, strips[0], strips[-1])
+    horizontal(drawing, "Metal1", top_vdd, -VDD_RISER, VDD_RISER)
+
+    # pull-ups, mirror images beside the followers, each drain on a short Metal1 stub into the outer source landing
+    pull_up_bottom = y_vss + 0.39
+    inverter_bottom = top_vdd + 0.61
+    y_pdb = inverter_bottom + 0.7
+    pull_up_gates = []
+    for side, net, landing_x in ((-1, "outp", strips[2]), (1, "outn", strips[8])):
+        inner = side * (width_of(10, 0.2) / 2 + PULL_UP_SPACE)
+        left = inner if side > 0 else inner - 0.81
+        drain, source = (left + 0.66, left + 0.15) if side < 0 else (left + 0.15, left + 0.66)
+        pull_up = pmos(1, 0.5, 0.13, ["vdd", net] if side < 0 else [net, "vdd"], "pdb")
+        pull_up.x, pull_up.y = left, pull_up_bottom
+        pull_up.draw(drawing)
+        horizontal(drawing, "Metal1", follower_landing, min(drain, landing_x) + 0.12, max(drain, landing_x) - 0.12,
+                   0.16)
+
+        tap = side * VDD_RISER - 0.5
+        drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, tap, pull_up_bottom)
+        drawing.box("Metal1", min(tap + 0.5, source), pull_up_bottom + 0.17, max(tap + 0.5, source),
+                    pull_up_bottom + 0.33)
+        drawing.box("NWell", min(tap, left) - 0.31, pull_up_bottom - 0.31, max(tap + 1.0, left + 0.81) + 0.31,
+                    pull_up_bottom + 1.31)
+        vertical(drawing, "Metal1", side * VDD_RISER, pull_up_bottom + 0.5, top_vdd, TRACK)
+
+        gate = left + 0.405
+        gate_via = pull_up.bar_y() + 0.22
+        drawing.box("Metal1", gate - 0.145, pull_up.bar_y() - 0.08, gate + 0.145, gate_via + 0.105)
+        drawing.via("Metal1", "Metal2", gate, gate_via)
+        vertical(drawing, "Metal2", gate, gate_via - 0.1, y_pdb + 0.15, TRACK)
+        pull_up_gates.append(gate)
+
+    # inverter over the vdd track, its pmos well tapped on the left, its nmos source up to the ring
+    inverter_pmos, inverter_nmos, inverter_input = -1.5, 0.2, -0.25
+    drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, inverter_pmos - 1.5, inverter_bottom)
+    drawing.pcell("pmos", {"w": "1.000u", "l": "0.130u", "ng": 1}, inverter_pmos, inverter_bottom)
+    drawing.pcell("nmos", {"w": "0.500u", "l": "0.130u", "ng": 1}, inverter_nmos, inverter_bottom + 0.5)
+    drawing.box("NWell", inverter_pmos - 1.81, inverter_bottom - 0.31, inverter_pmos + 1.12, inverter_bottom + 1.31)
+    vertical(drawing, "Metal1", inverter_pmos - 1.0, top_vdd, inverter_bottom + 0.03, TRACK)
+    vertical(drawing, "Metal1", inverter_pmos + 0.15, top_vdd, inverter_bottom)
+    bar_y = inverter_bottom + 1.33
+    drawing.box("GatPoly", inverter_pmos + 0.34, bar_y - 0.15, inverter_nmos + 0.47, bar_y + 0.15)
+    drawing.via("GatPoly", "Metal1", inverter_input, bar_y)
+    drawing.box("Metal1", inverter_input - 0.15, bar_y - 0.08, inverter_input + 0.15, bar_y + 0.24)
+    horizontal(drawing, "Metal1", y_pdb, inverter_pmos + 0.78, inverter_nmos + 0.03, 0.16)
+    drawing.via("Metal1", "Metal2", inverter_input, y_pdb)
+    horizontal(drawing, "Metal2", y_pdb, min(pull_up_gates), max(pull_up_gates))
 
     # ib columns on both sides
     for x in (-8.3, 8.3):
@@ -172,7 +221,7 @@ def build():
     for net, layer, x, y in (("inp", "Metal2", strips[2], i_inp), ("inn", "Metal2", strips[8], i_inn),
                              ("outp", "Metal2", strips[6], x_outp), ("outn", "Metal2", strips[4], x_outn),
                              ("ib", "Metal3", -8.3, (z_ib + y_ib) / 2), ("vdd", "Metal1", 0.0, top_vdd),
-                             ("vss", "Metal2", 0.0, z_vss)):
+                             ("vss", "Metal2", 0.0, z_vss), ("pd", "Metal1", inverter_input, bar_y + 0.08)):
         drawing.label(layer, net, x, y)
 
     # substrate ring, joined to both vss tracks at both sides
@@ -181,6 +230,7 @@ def build():
     for x in (ring.left + 0.5, ring.right - 0.5):
         drawing.via("Metal1", "Metal2", x, z_vss)
     drawing.box("Metal1", ring.left + 0.5, y_vss - 0.15, ring.right - 0.5, y_vss + 0.15)
+    vertical(drawing, "Metal1", inverter_nmos + 0.66, inverter_bottom + 1.0, ring.top - 0.5)
 
     return drawing
 
