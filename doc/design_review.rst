@@ -4,7 +4,8 @@ Design review
 The plan of the receiver was reviewed before design by reading it against the specification and working concrete
 cases through it. Later readings added the rows from 11 on. Rows 14, 15, 16, 17 and 18 are findings 12, 13, 16, 14 and 15 of
 the review of the drawn core and the model, rows 19 and 20 come from the interface runs on the extracted core, and
-rows 21 to 25 are findings 17 to 21 of the review of the whole receiver drawn. Each finding below has
+rows 21 to 25 are findings 17 to 21 of the review of the whole receiver drawn, and rows 26 to 29 findings 22 to
+25 of its review of the power-down mode. Each finding below has
 the test or run that now covers it; "CI" means a row of ``signoff/hairo.toml`` or ``signoff/hairo_op.toml`` that
 ``signoff run`` judges at every corner, and ``make design`` or ``make crossings`` means a design-time run whose
 output is kept in ``doc/runs``. The figures of rows 1 to 13 are from the schematic, before the input stage was
@@ -224,3 +225,41 @@ or from the model or the schematic where the row says so. Each comes from the ru
        ``doc/failures/drawn_receiver_bandwidth.rst``.
      - Locked ``step`` rows at every corner (``step_in_ringing`` 8.15% at ff_cold, at most 10%);
        ``m4_saturated`` in ``signoff run signoff/hairo_op.toml`` (35.8 mV at ss_cold, at least 0).
+   * - 26
+     - Waking under 1 mA of light cannot settle: the DC light range ends at 349 uA (ss_hot) to 820 uA (ff_hot), so
+       at 1 mA the sink and ``ctl`` sit at their limits and v(outp, outn) never comes within 10 mV.
+     - Medium
+     - The wake rows are judged at 0 and 200 uA. While off, a clamp at each stage's input (12 um NMOS, gate held
+       high until the sinks' bias is up) takes up to 1 mA with the input under 0.1 V, and the headers over R_Y and
+       the pull-downs on Y and VB2 keep M1 and M2 off, so the light draws nothing from vdd. After the edge under 1 mA
+       the input rises over vdd for about 1 us until the loop's sink takes the light, which stays open in
+       ``signoff/pending`` as ``light_1ma_wake``; the receiver recovers once the light returns to 200 uA.
+     - CI rows ``off_light_current`` and ``off_light_headroom`` under 1 mA at every corner; ``wake`` at 0 and
+       200 uA; ``make light-wake`` (``doc/runs/light_wake.txt``).
+   * - 27
+     - A wake row on v(outp, outn) alone passes a receiver that never wakes, because the output is held near zero
+       while off.
+     - High
+     - The wake time is the latest of three: the output within 10 mV, the supply current within 5% of the value
+       of an operating point with pd low in the same deck, and ``ctl`` at least 100 mV from either rail. A condition
+       still unmet when pd rises again counts as the whole 3 us that pd stays low, so the row fails. The burst eye
+       2 us after the edge shows the receiver working.
+     - CI rows ``wake`` and ``burst_eye`` at every corner at 0 and 200 uA; ``tests/test_wake.py`` (an output held at
+       zero with the current never settled gives 3 us).
+   * - 28
+     - A bias leg left uncut may move no figure: with the reference sunk, the shared mirror gates go off and every
+       leg with them.
+     - Medium
+     - The planted fault is a switch whose absence a power-down row shows: the input stage's headers drawn with
+       their gates on vss, in ``cells/tia_core.sp`` and ``layout/tia_core.py`` alike
+       (``tests/faults/header_gate_on_vss.patch``). With the headers always on, Y stays at vdd while off, M1 conducts
+       into the clamped input, and the supply current off rises to milliamperes.
+     - ``signoff run`` faults: caught by ``off_current``.
+   * - 29
+     - The burst eye's run is too long for CI at the eye bench's step: 2 us of wake at a 2 ps step is about a
+       million points a corner.
+     - Medium
+     - The burst bench steps at up to 2 ns through the wake, and a source that drives only its own resistor puts a
+       breakpoint every 10 ps over the pattern (``benches/burst_prbs7.inc``, written by ``make prbs``), so the
+       pattern's 30 ps edges are resolved there.
+     - One burst run timed; the whole CI time in the README.
