@@ -6,7 +6,7 @@ Usage: $PYTHON_EXE layout/tia_core.py OUT.gds
 import copy
 import sys
 
-from kit import LAYERS, Drawing, main, pya, size, snap
+from kit import LAYERS, Drawing, main, metal2_pad, pya, size, snap
 
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.6
@@ -20,7 +20,7 @@ BRIDGE_WIDTH = 0.26
 BRIDGE_PITCH = 0.6
 SLOT = 0.6
 
-STAGE = {"in": "inr", "outa": "outr", "x": "xr", "y": "yr", "g3": "g3r", "s4": "s4r"}
+STAGE = {"in": "inr", "outa": "outr", "x": "xr", "y": "yr", "ytop": "ytopr", "g3": "g3r", "s4": "s4r"}
 TWIN = {**STAGE, **{dummy: main for main, dummy in STAGE.items()}}
 OPPOSITE = {"L": "R", "R": "L", "C": "C"}
 
@@ -245,26 +245,31 @@ def check_clearance(shapes, space, where):
 
 
 class Column:
-    """A Metal3 column joining a net's tracks in the channels it crosses."""
+    """A Metal3 column joining a net's tracks in the channels it crosses, and the strips of rows joined to it."""
 
-    def __init__(self, net, x, channels):
+    def __init__(self, net, x, channels, rows=()):
         self.net = net
         self.x = x
         self.channels = channels
+        self.rows = rows
         for channel in channels:
             channel.reach(net, x)
 
     def draw(self, drawing):
         ys = [channel.track_y(self.net, self.x) for channel in self.channels]
-        low, high = min(ys), max(ys)
+        strips = [y for row in self.rows for x, y in row.strips_on((self.net,)) if abs(x - self.x) < 1e-6]
+        low, high = min(ys + strips), max(ys + strips)
         drawing.box("Metal3", self.x - COLUMN_WIDTH / 2, low - 0.15, self.x + COLUMN_WIDTH / 2, high + 0.15)
         for y in ys:
             drawing.via("Metal2", "Metal3", self.x, y)
+        for y in strips:
+            drawing.via("Metal1", "Metal3", self.x, y)
+            metal2_pad(drawing, self.x, y)
 
 
-def column_pair(net, x, channels):
+def column_pair(net, x, channels, rows=()):
     """A column left of the centre line and its mirror image on the twin net."""
-    return [Column(net, -abs(x), channels), Column(twin(net), abs(x), channels)]
+    return [Column(net, -abs(x), channels, rows), Column(twin(net), abs(x), channels, rows)]
 
 
 class Crossing:
@@ -330,6 +335,7 @@ class Unit:
         self.strips = [first if k % 2 == 0 else second for k in range(fingers + 1)]
         self.contacts = [0] if fingers <= 2 else list(range(1, fingers, 4))
         self.reflected = False
+        self.joined = ()
         self.pitch = length + 0.38
         self.width = 0.3 + fingers * self.pitch
 
@@ -339,6 +345,7 @@ class Unit:
         unit.gate = twin(self.gate)
         unit.strips = [twin(net) for net in self.strips]
         unit.contacts = list(self.contacts)
+        unit.joined = tuple(twin(net) for net in self.joined)
         return unit
 
     def mirror_image(self):
@@ -354,7 +361,8 @@ class Row:
     """Units on one row, each with its own poly bar, all strips level on the side facing the strip channel.
 
     With mirror, units lists the left half from the centre outwards and the right half is its mirror image on the
-    twin nets; otherwise the units are placed left to right, centred on x = 0.
+    twin nets; otherwise the units are placed left to right, centred on x = 0. gap is one space for all, or a list
+    of the spaces between neighbours in that order.
     """
 
     def __init__(self, units, gates_below=True, mirror=True, gap=UNIT_GAP):
@@ -364,20 +372,21 @@ class Row:
         self.margin_above = 0.18 if gates_below else 0.48
         self.height = self.margin_below + self.finger_width + self.margin_above
         self.places = []
+        gaps = list(gap) if isinstance(gap, (list, tuple)) else [gap] * (len(units) - 1)
         if mirror:
             x = -CENTRE_GAP / 2
-            for unit in units:
+            for unit, space in zip(units, gaps + [0.0]):
                 x -= unit.width
                 self.places.append((unit, x))
                 self.places.append((unit.mirror_image(), -x - unit.width))
-                x -= gap
-            self.width = 2 * (-x - gap)
+                x -= space
+            self.width = -2 * x
         else:
-            self.width = sum(unit.width for unit in units) + gap * (len(units) - 1)
+            self.width = sum(unit.width for unit in units) + sum(gaps)
             x = -self.width / 2
-            for unit in units:
+            for unit, space in zip(units, gaps + [0.0]):
                 self.places.append((unit, x))
-                x += unit.width + gap
+                x += unit.width + space
 
     def active(self, unit):
         """The unit's active bottom above the row's bottom."""
@@ -394,6 +403,8 @@ class Row:
             top = active + unit.finger_width
             for k, net in enumerate(unit.strips):
                 centre = x + 0.15 + unit.pitch * k
+                if net in unit.joined:
+                    continue
                 if self.gates_below:
                     above.pin_from_below(net, centre, self, top, 0.16)
                 else:
@@ -418,13 +429,49 @@ class Row:
             for centre in self.contacts(unit, x):
                 drawing.via("GatPoly", "Metal1", centre, (low + high) / 2)
 
+    def strips_on(self, nets):
+        """Centres of the strips on nets that join a column directly rather than a channel."""
+        return [(x + 0.15 + unit.pitch * k, self.bottom + self.active(unit) + unit.finger_width / 2)
+                for unit, x in self.places for k, net in enumerate(unit.strips) if net in nets and net in unit.joined]
+
     @property
     def span(self):
         return (-self.width / 2, self.width / 2)
 
 
-def nmos(fingers, finger_width, drain, gate, source, flip=False):
-    return Unit("nmos", fingers, finger_width, 0.13, drain, gate, source, flip)
+def nmos(fingers, finger_width, drain, gate, source, flip=False, length=0.13):
+    return Unit("nmos", fingers, finger_width, length, drain, gate, source, flip)
+
+
+def pmos(fingers, finger_width, drain, gate, source, flip=False, length=0.13):
+    return Unit("pmos", fingers, finger_width, length, drain, gate, source, flip)
+
+
+def well(drawing, row, taps):
+    """One NWell over a PMOS row and its 1 um ntaps at taps, and pSD over each run of devices between taps.
+
+    A tap beyond the row's ends gets a well of its own height only: the buried layer that the deck grows inside a
+    tall well would otherwise meet the tap's own nBuLay in a sliver (NBL.a).
+    """
+    actives = [(row.bottom + row.active(unit), unit, x) for unit, x in row.places]
+    low = min(active for active, _, _ in actives)
+    high = max(active + unit.finger_width for active, unit, _ in actives)
+    tap_y = high - 1.0 if row.gates_below else low
+    places = sorted(row.places, key=lambda place: place[1])
+    left, right = places[0][1], places[-1][1] + places[-1][0].width
+    drawing.box("NWell", left - 0.31, low - 0.31, right + 0.31, high + 0.31)
+    for x in taps:
+        drawing.box("NWell", min(x, left) - 0.31, tap_y - 0.31, max(x + 1.0, right) + 0.31, tap_y + 1.31)
+    runs = [[places[0]]]
+    for previous, place in zip(places, places[1:]):
+        if any(previous[1] + previous[0].width < x < place[1] for x in taps):
+            runs.append([place])
+        else:
+            runs[-1].append(place)
+    for run in runs:
+        drawing.box("pSD", run[0][1] - 0.18, low - 0.3, run[-1][1] + run[-1][0].width + 0.18, high + 0.3)
+    for x in taps:
+        drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, x, tap_y)
 
 
 # resistor rows
@@ -534,16 +581,21 @@ def end_dummy(finger_width):
 
 def load_group():
     return [Resistor("rppd", 0.5, 9.4, ("x", "vdd")), Resistor("rppd", 2.0, 6.82, ("outa", "vdd")),
-            Resistor("rppd", 1.0, 4.375, ("y", "vdd"))]
+            Resistor("rppd", 1.0, 4.2, ("y", "ytop"))]
+
+
+def heads(row, net):
+    """Centres of the heads of row on net, within the row."""
+    return [box.transformed(trans).center() for _, nets, boxes, _, trans in row.places
+            for box, name in zip(boxes, nets) if name == net]
 
 
 def head(row, net):
-    """Centre of the head of row on net, within the row."""
-    for resistor, nets, heads, body, trans in row.places:
-        for box, name in zip(heads, nets):
-            if name == net:
-                return box.transformed(trans).center()
-    raise KeyError(net)
+    """Centre of the first head of row on net, within the row."""
+    found = heads(row, net)
+    if not found:
+        raise KeyError(net)
+    return found[0]
 
 
 def pads(drawing, x, y, layers=("Metal3", "Metal4")):
@@ -581,15 +633,20 @@ def build():
 
     # bias rows above the stages
     top = Channel("top", symmetric=False)
-    pmos_row = Row([Unit("pmos", 5, 1.0, 0.5, "vb3", "pg", "vdd"), Unit("pmos", 8, 1.0, 0.5, "pg", "pg", "vdd")],
-                   mirror=False, gap=2.4)
+    # the clamp gate's inverter and its pull-up beside the mirror, on the same well
+    pmos_row = Row([pmos(5, 1.0, "vb3", "pg", "vdd", length=0.5), pmos(8, 1.0, "pg", "pg", "vdd", length=0.5),
+                    pmos(1, 1.0, "pdb", "pd", "vdd"), pmos(1, 1.0, "cg", "pdb", "vdd")],
+                   mirror=False, gap=[2.4, 1.2, 0.6])
     mirror_channel = Channel("mirror", symmetric=False)
+    # the bias pull-downs, the clamp gate's inverter and its pull-down at the right end, under their pmos
     bias_row = Row([nmos(1, 2.5, "ib", "ib", "sb"), nmos(1, 1.0, "vb3", "vb3", "vss"),
-                    nmos(1, 1.0, "vb2", "vb3", "vss", flip=True), nmos(1, 2.5, "pg", "ib", "st", flip=True)],
+                    nmos(1, 1.0, "vb2", "vb3", "vss", flip=True), nmos(1, 2.5, "pg", "ib", "st", flip=True),
+                    nmos(1, 0.5, "vb2", "pd", "vss"), nmos(1, 0.5, "vb3", "pd", "vss"),
+                    nmos(1, 0.5, "pdb", "pd", "vss"), nmos(1, 0.5, "cg", "ib", "vss", length=1.0)],
                    mirror=False, gap=1.2)
     bias_channel = Channel("bias", symmetric=False)
     bias_resistors = ResistorRow(drawing, [Resistor("rppd", 1.0, 5.27, ("sb", "vss"), bends=3, rotation=180),
-                                           Resistor("rppd", 1.0, 4.805, ("vdd", "vb2"), bends=3, rotation=180),
+                                           Resistor("rppd", 1.0, 4.615, ("rtop", "vb2"), bends=3, rotation=180),
                                            Resistor("rppd", 1.0, 5.27, ("st", "vss"), bends=3, rotation=180)],
                                  align="top", mirror=False)
 
@@ -599,17 +656,48 @@ def build():
     c0, c1, c2, c3, c4, c5, c6 = channels.values()
     groups = [resistor.renamed() for resistor in load_group()] + load_group()
     loads = ResistorRow(drawing, groups, align="bottom")
-    m2_row = Row(interleaved(nmos(2, 2.0, "x", "vb2", "in"), end_dummy(2.0)))
+
+    # headers over the loads, the stages' halves interleaved, the replica's two halves at the ends. The dummy's
+    # outer half lines its inner drain up with the dummy's load head below, which would otherwise rise too close
+    # to a source via of the half.
+    header_channel = Channel("header", symmetric=False)
+    header = pmos(8, 5.0, "ytop", "pd", "vdd")
+    rising = max(head.x for head in heads(loads, "ytopr") if head.x < 0)
+    outer_half = rising - 0.15 - header.pitch * (header.fingers - 1)
+    replica = pmos(1, 4.0, "rtop", "pd", "vdd")
+    replica.joined = ("rtop",)
+    header_row = Row([header, header.renamed(), replica], gates_below=False,
+                     gap=[snap(-CENTRE_GAP / 2 - header.width - outer_half - header.width), UNIT_GAP])
+
+    # m1's gate pull-down at the m2 row's end, its drain straight on to the y column
+    pull_down = nmos(1, 0.5, "y", "pd", "vss")
+    pull_down.joined = ("y",)
+    level_shifters = interleaved(nmos(2, 2.0, "x", "vb2", "in"), end_dummy(2.0))
+    inner_edge = 11 * SLOT + 0.15 + pull_down.pitch - pull_down.width
+    occupied = CENTRE_GAP / 2 + sum(unit.width for unit in level_shifters) + UNIT_GAP * (len(level_shifters) - 1)
+    m2_row = Row(level_shifters + [pull_down],
+                 gap=[UNIT_GAP] * (len(level_shifters) - 1) + [snap(inner_edge - occupied)])
     m1_row = Row(interleaved(nmos(5, 2.0, "outa", "y", "in"), end_dummy(2.0)))
     m3_row = Row(interleaved(nmos(5, 1.0, "y", "g3", "vss", flip=True), end_dummy(1.0)))
-    m4_row = Row(interleaved(nmos(12, 2.5, "in", "ib", "s4"), end_dummy(2.5)), gates_below=False)
+    # the light clamp beyond the sink's end dummy, its drains on the input's track in c5
+    m4_row = Row(interleaved(nmos(12, 2.5, "in", "ib", "s4"), end_dummy(2.5)) + [nmos(4, 3.0, "in", "cg", "vss")],
+                 gates_below=False)
     tails = ResistorRow(drawing, [Resistor("rppd", 2.0, 3.905, ("vss", "s4r")),
                                   Resistor("rppd", 2.0, 3.905, ("vss", "s4"))], gap=1.2)
 
-    stack = [top, pmos_row, mirror_channel, bias_row, bias_channel, bias_resistors, c0,
+    stack = [top, pmos_row, mirror_channel, bias_row, bias_channel, bias_resistors, header_channel, header_row, c0,
              loads, c1, m2_row, c2, m1_row, c3, m3_row, c4, m4_row, c5, tails, c6]
     for index in range(1, len(stack) - 1, 2):
         stack[index].connect(stack[index + 1], stack[index - 1])
+
+    # taps of the two pmos rows: the mirror's between its two devices, the headers' at the row's ends, 1.1 um out
+    # so that their nBuLay keeps 1.5 um from the buried layer grown under the headers (NBL.b)
+    mirror_tap = pmos_row.places[0][1] + pmos_row.places[0][0].width + 0.7
+    header_left = min(x for _, x in header_row.places)
+    header_taps = [header_left - 2.1, -header_left + 1.1]
+    # each pin on its tap's inner side, clear of the outer load's head rising beside it
+    for x, inner in zip(header_taps, (0.75, 0.25)):
+        c0.pin_from_above("vdd", x + inner, header_row, header_row.margin_below + 0.5, 0.3)
 
     # coupling capacitors left and right of the M2, M1 and M3 rows, booster bias resistors outside them
     mim_inner = 9.6
@@ -631,22 +719,38 @@ def build():
         Crossing("g3", 1 * SLOT, 2 * SLOT, [c4], [c4]),
         sink_input,
         Crossing("s4", 6 * SLOT, 7 * SLOT, [c5], [c5], "Metal5"),
+        Crossing("ytop", 1 * SLOT, 2 * SLOT, [c0], [c0]),
     ]
 
     # the stage nets' columns between channels, the main stage's left of the centre and the dummy's mirrored
-    columns = (column_pair("outa", 9 * SLOT, [c1, c2]) + column_pair("y", 11 * SLOT, [c1, c3])
+    columns = (column_pair("outa", 9 * SLOT, [c1, c2]) + column_pair("y", 11 * SLOT, [c1, c3], [m2_row])
                + column_pair("in", 13 * SLOT, [c1, c2, c5]))
 
     # shared nets: vb2 on the centre line, vss beside the rows, the rest outside the booster resistors
-    columns.append(Column("vb2", 0.0, [c2, c1, c0, bias_channel, mirror_channel]))
+    columns.append(Column("vb2", 0.0, [c2, c1, bias_channel, mirror_channel]))
     columns += [Column("vss", -8.7, [c1, c2, c3, c4, c5]), Column("vss", 8.7, [c1, c2, c3, c4, c5])]
     edge = booster.span[1] + 0.6
-    for net, x, stops in (("vb3", edge, [top, mirror_channel, bias_channel, c4]),
-                          ("ib", edge + 0.8, [mirror_channel, bias_channel, c4]),
-                          ("vdd", edge + 1.6, [top, bias_channel, c0]),
-                          ("vss", edge + 2.4, [mirror_channel, bias_channel, c5, c6])):
-        columns += [Column(net, -x, stops), Column(net, x, stops)]
+    outer = {net: edge + 0.8 * k for k, net in enumerate(("vb3", "ib", "vdd", "cg", "vss"))}
+    for net, stops in (("vb3", [top, mirror_channel, bias_channel, c4]),
+                       ("ib", [mirror_channel, bias_channel, c4]),
+                       ("vdd", [top, c0]),
+                       ("cg", [top, c4]),
+                       ("vss", [mirror_channel, bias_channel, c5, c6])):
+        columns += [Column(net, -outer[net], stops), Column(net, outer[net], stops)]
     columns.append(Column("pg", pmos_row.span[0] - 0.6, [top, mirror_channel]))
+
+    # power-down nets of the bias rows, short columns at their right end
+    inverter_p, inverter_n = pmos_row.places[2][1], bias_row.places[6][1]
+    ends = [x + unit.width for row in (pmos_row, bias_row) for unit, x in row.places[-1:]]
+    columns += [Column("pdb", inverter_p - 0.6, [top, mirror_channel]),
+                Column("pd", inverter_n - 0.6, [mirror_channel, bias_channel]),
+                Column("cg", max(ends) + 0.6, [top, mirror_channel])]
+
+    # pd from the headers' gates down to the m2 row's gates in c2 and up to the bias rows, rtop from the replica
+    # header up to its resistor
+    columns += [Column("pd", -9.3, [c2, header_channel]), Column("pd", 9.3, [c2, header_channel, bias_channel])]
+    replica_x = header_row.places[-2][1]
+    columns += column_pair("rtop", replica_x + 0.15 + replica.pitch, [bias_channel], [header_row])
     for net in ("sb", "st"):
         columns.append(Column(net, head(bias_resistors, net).x, [mirror_channel, bias_channel]))
 
@@ -655,7 +759,9 @@ def build():
         c1.reach("x" if sign < 0 else "xr", sign * (mim_inner + 0.3))
         c4.reach("g3" if sign < 0 else "g3r", sign * (mim_inner + 0.78))
 
-    for channel in [top, mirror_channel, bias_channel] + list(channels.values()):
+    for channel in (top, mirror_channel, bias_channel, header_channel):
+        channel.allocate(())
+    for channel in channels.values():
         channel.allocate(quiet)
 
     # stack from the bottom
@@ -670,22 +776,19 @@ def build():
 
     for item in stack[1::2] + [booster]:
         item.draw(drawing)
-    for item in [top, mirror_channel, bias_channel] + list(channels.values()) + columns + crossings:
+    for item in [top, mirror_channel, bias_channel, header_channel] + list(channels.values()) + columns + crossings:
         item.draw(drawing)
 
-    # well and tap of the pmos row, the tap in the gap between its two devices
+    # wells and taps of the pmos rows
+    well(drawing, pmos_row, [mirror_tap])
+    well(drawing, header_row, header_taps)
     active = pmos_row.bottom + pmos_row.margin_below
-    tap_x = pmos_row.places[0][1] + pmos_row.places[0][0].width + 0.7
-    drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, tap_x, active)
-    drawing.box("NWell", pmos_row.span[0] - 0.31, active - 0.31, pmos_row.span[1] + 0.31, active + 1.31)
-    for unit, x in pmos_row.places:
-        drawing.box("pSD", x - 0.18, active - 0.3, x + unit.width + 0.18, active + 1.3)
     vdd_y = top.track_y("vdd")
-    drawing.box("Metal1", tap_x + 0.08, active + 0.5, tap_x + 0.92, vdd_y + 0.105)
-    drawing.via("Metal1", "Metal2", tap_x + 0.5, vdd_y)
+    drawing.box("Metal1", mirror_tap + 0.08, active + 0.5, mirror_tap + 0.92, vdd_y + 0.105)
+    drawing.via("Metal1", "Metal2", mirror_tap + 0.5, vdd_y)
 
     # substrate strips under the outer vss columns
-    vss_x = edge + 2.4
+    vss_x = outer["vss"]
     for x in (-vss_x, vss_x):
         drawing.pcell("ptap1", {"w": "1u", "l": size(top.bottom + top.height)}, x - 0.5, 0.0)
         for channel in (mirror_channel, bias_channel, c5, c6):
@@ -718,11 +821,12 @@ def build():
         drawing.via("Metal1", "TopMetal1", centre.x, head_y, 2, 2)
         drawing.box("TopMetal1", centre.x + sign * 0.82, head_y - 0.82, sign * (mim_inner + 8.0), head_y + 0.82)
 
-    # reservoir of vb2 over the bias rows, its top plate down to the vb2 column in c0
+    # reservoir of vb2 over the bias rows, its top plate down to the vb2 column in the header channel, clear of
+    # the bridges in c0
     reservoir = 18.26
-    reservoir_bottom = c0.bottom + c0.height + 1.2
+    reservoir_bottom = header_channel.bottom + header_channel.height + 1.2
     drawing.pcell("cmim", {"w": size(reservoir), "l": size(reservoir)}, -reservoir / 2, reservoir_bottom)
-    landing = c0.bottom + c0.height / 2
+    landing = header_channel.bottom + header_channel.height / 2
     drawing.via("Metal3", "TopMetal1", 0.0, landing, 2, 2)
     drawing.box("TopMetal1", -0.82, landing, 0.82, reservoir_bottom + 1.0)
     plate = (reservoir_bottom - 0.6, reservoir_bottom + reservoir + 0.6)
@@ -752,8 +856,9 @@ def build():
                              ("inr", "Metal3", 7.8, c2.track_y("inr", 7.8)),
                              ("outa", "Metal3", -5.4, c2.track_y("outa", -5.4)),
                              ("outr", "Metal3", 5.4, c2.track_y("outr", 5.4)),
-                             ("vdd", "Metal3", -(edge + 1.6), c0.track_y("vdd", -(edge + 1.6))),
-                             ("ib", "Metal3", -(edge + 0.8), c4.track_y("ib", -(edge + 0.8))),
+                             ("vdd", "Metal3", -outer["vdd"], c0.track_y("vdd", -outer["vdd"])),
+                             ("ib", "Metal3", -outer["ib"], c4.track_y("ib", -outer["ib"])),
+                             ("pd", "Metal3", -9.3, header_channel.track_y("pd", -9.3)),
                              ("vss", "Metal3", -vss_x, c6.track_y("vss", -vss_x))):
         drawing.label(layer, net, x, y)
 
