@@ -51,21 +51,30 @@ def build():
 
     # pmos reference and legs common centroid, cascodes above their own units
     order = ["p0", "p1", "p2", "p3", "p3", "p2", "p1", "p0"]
+    half = len(order) // 2
+
+    # Every middle node's track passes the centre line, so the switches holding them sit there between the two
+    # halves of the source row, each drain a short pin down to its track.
+    stack_switches = [Switch("pmos", 2, 0.5, 0.13, ["p0", "vdd", "p1"], "pdb", "below"),
+                      Switch("pmos", 2, 0.5, 0.13, ["p2", "vdd", "p3"], "pdb", "below")]
+    switch_gaps = [0.8, 0.8, UNIT_GAP]
+    centre_gap = sum(switch_gaps) + sum(switch.width for switch in stack_switches)
+
     cascode_dummy = lambda: pmos(1, 4.0, 0.5, ["cp", "cp"], "cp", bar="below")
-    pmos_cascodes = Row([cascode_dummy()]
-                        + [pmos(2, 4.0, 0.5, [net, LEG_OUTPUT[net], net], "cp", bar="below") for net in order]
-                        + [cascode_dummy()], x=left)
+    cascodes = [pmos(2, 4.0, 0.5, [net, LEG_OUTPUT[net], net], "cp", bar="below") for net in order]
+    pmos_cascodes = Row([cascode_dummy()] + cascodes + [cascode_dummy()], x=left,
+                        gaps=[UNIT_GAP] * half + [centre_gap] + [UNIT_GAP] * half)
     source_dummy = lambda: pmos(1, 4.0, 0.5, ["vdd", "vdd"], "vdd")
-    pmos_sources = Row([source_dummy()]
-                       + [pmos(2, LEG_FINGER_WIDTH[net], 0.5, ["vdd", net, "vdd"], "gp", bar="below") for net in order]
-                       + [source_dummy()], x=left)
+    sources = [pmos(2, LEG_FINGER_WIDTH[net], 0.5, ["vdd", net, "vdd"], "gp", bar="below") for net in order]
+    pmos_sources = Row([source_dummy()] + sources[:half] + stack_switches + sources[half:] + [source_dummy()], x=left,
+                       gaps=[UNIT_GAP] * half + switch_gaps + [UNIT_GAP] * half)
 
     channels = {
         "gate": Channel("gate", {"vss": 0, "gn": 1}),
         "mirror": Channel("mirror", {"n0": 0, "n1": 1, "n2": 1, "pd": 0}),
         "cascode": Channel("cascode", {"iref": 0, "gn": 1, "cp": 2, "ib_dcoc": 3, "pd": 1, "vss": 2}),
         "output": Channel("output", {"gp": 0, "ib_core": 1, "ib_pa": 2, "ib_buf": 3, "cp": 4, "pdb": 0, "vss": 4}),
-        "leg": Channel("leg", {"p0": 0, "p1": 1, "p2": 2, "p3": 3, "gp": 4, "pdb": 0, "pd": 1, "cp": 2,
+        "leg": Channel("leg", {"p0": 0, "p1": 1, "p2": 2, "p3": 3, "gp": 4, "pdb": 5, "pd": 1, "cp": 2,
                                "ib_dcoc": 3}),
         "supply": Channel("supply", {"vdd": 0}),
     }
@@ -80,7 +89,8 @@ def build():
                            nmos(2, 0.5, 0.13, ["ib_pa", "vss", "ib_core"], "pd", bar="below")], x=35.3)
     gate_switches = Row([Switch("pmos", 1, 1.0, 0.13, ["pdb", "vdd"], "pd", "below"),
                          Switch("pmos", 1, 0.5, 0.13, ["ib_dcoc", "vdd"], "pdb", "below"),
-                         Switch("pmos", 2, 0.5, 0.13, ["gp", "vdd", "cp"], "pdb", "below")], x=28.6, gaps=[1.2, 1.2])
+                         Switch("pmos", 2, 0.5, 0.13, ["gp", "vdd", "cp"], "pdb", "below")],
+                        x=pmos_sources.right + 2.16, gaps=[1.2, 1.2])
     reference_switch.connect(channels["mirror"], channels["cascode"], down=set())
     output_switches.connect(channels["cascode"], channels["output"], down=set())
     gate_switches.connect(channels["leg"], channels["supply"], down={"pdb", "ib_dcoc", "gp", "cp"})
@@ -124,7 +134,7 @@ def build():
     switch_active = gate_switches.bottom + gate_switches.margin_below
     drawing.box("NWell", pmos_sources.right + 1.4, switch_active - 0.31, gate_switches.right + 0.31, upper + 0.31)
 
-    right = max(row.right for row in (bottom_row, cascode_row, pmos_cascodes, pmos_sources)) + 0.5
+    right = max(row.right for row in (bottom_row, cascode_row)) + 0.5
     columns = [
         Column("gn", right, [channels["gate"], channels["cascode"]]),
         Column("cp", right + 0.8, [channels["cascode"], channels["output"], channels["leg"]]),
