@@ -250,11 +250,13 @@ or from the model or the schematic where the row says so. Each comes from the ru
      - A bias leg left uncut may move no figure: with the reference sunk, the shared mirror gates go off and every
        leg with them.
      - Medium
-     - The planted fault is a switch whose absence a power-down row shows: the input stage's headers drawn with
-       their gates on vss, in ``cells/tia_core.sp`` and ``layout/tia_core.py`` alike
-       (``tests/faults/header_gate_on_vss.patch``). With the headers always on, Y stays at vdd while off, M1 conducts
-       into the clamped input, and the supply current off rises to milliamperes.
-     - ``signoff run`` faults: caught by ``off_current``.
+     - The planted fault is a switch whose absence a power-down row shows: the reference sink ``xsref`` drawn with
+       its gate on vss, in ``cells/bias.sp`` and ``layout/bias.py`` alike, the GDS remade
+       (``tests/faults/reference_sink_gate_on_vss.patch``). With pd high the reference then still flows into the
+       bias, whose NMOS mirrors draw their legs from the pulled-up PMOS cascode gate and the loop's bias line; with
+       pd low the receiver works as built, so only the power-down rows see it.
+     - ``signoff run`` faults: caught by ``off_current`` (30.6 uA at tt, at most 5 uA, ``signoff sim`` of the ``off``
+       bench on a patched copy).
    * - 29
      - The burst eye's run is too long for CI at the eye bench's step: 2 us of wake at a 2 ps step is about a
        million points a corner.
