@@ -567,6 +567,8 @@ wrdata op.dat supply vin outp outn iref
 destroy all
 let high = @vdd[dc]
 alter @vhost[dc] = $&high
+* 1e12 Ohm from every node to ground keeps the off state's start from a singular matrix, at a picoampere a node
+option rshunt=1e12
 op
 let supply_off = vsupply#branch
 let iref_off = v(iref)

@@ -16,3 +16,9 @@ With the degenerated post-amplifier and every block drawn, the same bench passes
 ``signoff run signoff/hairo.toml``, bandwidth error 0.69 to 1.20%), and none of its files under
 ``build/signoff/hairo/spec/model`` at the five corners holds the word "singular" (searched with grep).
 The fit's log check is unchanged, so a singular first step would stop the bench again.
+
+The operating point with pd high, which the fit adds for the model's supply current off, met the same warning at
+ff_cold (``check node xdcoc.net_41_58_46_26``, the middle of a sense filter, while the dynamic gmin stepping ran),
+so the bench stopped there. That operating point now runs with ``option rshunt=1e12``, a 1e12 Ohm resistor from
+every node to ground, which adds about a picoampere a node to the fitted current off; the bench then passes at
+ff_cold (``signoff sim signoff/hairo.toml model --corner ff_cold``) with no singular matrix in its log.
