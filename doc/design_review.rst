@@ -112,7 +112,7 @@ or from the model or the schematic where the row says so. Each comes from the ru
        it patches the cell and its layout script alike, and ``build`` remakes the GDS (row 22): load ``xr1`` drawn
        0.51 um long where 5.1 um is meant (``tests/faults/postamp_load_slip.patch``).
      - ``signoff run`` faults, every block extracted: this fault is caught by row ``postamp_bw`` at every corner
-       (4.41 to 5.31 GHz, at least 6 GHz); the model's fault of row 17 by ``model_bandwidth``; the layout fault
+       (4.35 to 5.24 GHz, at least 6 GHz); the model's fault of row 17 by ``model_bandwidth``; the layout fault
        (``tests/faults/m2_gate_on_booster_bias.patch``, the GDS remade) by LVS in ``signoff run
        signoff/tia_core.toml``.
    * - 15
@@ -130,9 +130,9 @@ or from the model or the schematic where the row says so. Each comes from the ru
      - The lock now holds the step rows ``step_out_overshoot``, ``step_out_ringing`` and ``step_in_ringing``, which
        ``signoff/hairo.toml`` no longer repeats. The power-up rows bound the differential output against zero and
        the OTA output against the rails.
-     - Locked rows ``step_out_overshoot`` (12.6% at ff_cold, at most 15%), ``step_out_ringing`` (0.78%, at most 3%)
-       and ``step_in_ringing`` (8.15%, at most 10%) at every corner. CI rows ``powerup_settled`` (2.11 mV at ss_hot
-       and 200 uA, at most 10 mV) and ``powerup_ctl_rail`` (272 mV at ss_hot and 200 uA, at least 100 mV) at every
+     - Locked rows ``step_out_overshoot`` (13.1% at ff_cold, at most 15%), ``step_out_ringing`` (0.83%, at most 3%)
+       and ``step_in_ringing`` (8.17%, at most 10%) at every corner. CI rows ``powerup_settled`` (0.84 mV at ss_hot
+       and 200 uA, at most 10 mV) and ``powerup_ctl_rail`` (271 mV at ss_hot and 200 uA, at least 100 mV) at every
        corner, at 0 and 200 uA. With the post-amplifier fault of row 14, when the core alone was drawn, the loop
        ended pinned at ground and the two figures were 155.6 mV and 10.6 mV at tt (``signoff sim signoff/hairo.toml
        powerup --corner tt`` on a patched copy, extracted core).
@@ -144,7 +144,7 @@ or from the model or the schematic where the row says so. Each comes from the ru
        and a circuit fault aimed at one of them: the buffer's bias leg ``xmp3`` drawn 1.6 um wide where 16 um is
        meant (``tests/faults/buffer_bias_leg_width.patch``), patched into ``cells/bias.sp`` and ``layout/bias.py``
        alike with the GDS remade (row 22).
-     - ``signoff run`` faults: caught by ``model_bandwidth`` at every corner (model 1.62 to 2.73 GHz, at least
+     - ``signoff run`` faults: caught by ``model_bandwidth`` at every corner (model 1.64 to 2.74 GHz, at least
        3 GHz, every block extracted). When the bias was still schematic the model stayed within 3% of the
        transistors under this fault (``signoff sim`` of the ``model`` bench on a patched copy, model).
    * - 18
@@ -164,7 +164,7 @@ or from the model or the schematic where the row says so. Each comes from the ru
      - No circuit change: a wider sink or a smaller degeneration adds capacitance or noise at IN in the dark. The
        project row ``bw_light`` holds the bandwidth at 200 uA, the top of the range of the loop rows, and the
        datasheet gives the bandwidth under light.
-     - CI row ``bw_light`` (3.14 GHz at ss_hot, at least 3 GHz, every block drawn) at every corner; ``make light-range``
+     - CI row ``bw_light`` (3.12 GHz at ss_hot, at least 3 GHz, every block drawn) at every corner; ``make light-range``
        (``doc/runs/light_range.txt``).
    * - 20
      - The drawn core gave the dummy's nets more wiring capacitance than the main stage's (INR to OUTR 9.6 fF
@@ -173,7 +173,7 @@ or from the model or the schematic where the row says so. Each comes from the ru
      - Low
      - Fixed by the mirrored core of row 23: the dummy is drawn as the main stage's mirror image, interleaved with
        it, so each of its nets carries its counterpart's wiring. The rejection became a row (row 24).
-     - CI row ``supply_rejection`` at every corner (22.6 dB at ff_cold, at least 20 dB); ``make supply-rejection``
+     - CI row ``supply_rejection`` at every corner (22.8 dB at ff_cold, at least 20 dB); ``make supply-rejection``
        (``doc/runs/supply_rejection.txt``, drawn receiver and schematic).
    * - 21
      - Two benches of locked rows probed inside ``dcoc``: ``benches/offset.sp`` read the sink and replica currents
@@ -183,8 +183,8 @@ or from the model or the schematic where the row says so. Each comes from the ru
      - Both benches write out the chain of ``hairo_fe``. The offset bench reads each sink's current through an
        ammeter in series with its drain, outside the block; the loop bench reads ``senp_lp``, whose name the
        extracted ``dcoc`` keeps from the schematic through the LVS match (the drawing holds no label on it).
-     - Locked row ``offset`` over the 40 samples (-4.55 to 5.50 mV, within +-10 mV) and the loop rows at every
-       corner at 0 and 200 uA (phase margin 91.0 degrees at ff_hot and 200 uA, at least 60), ``dcoc`` drawn.
+     - Locked row ``offset`` over the 40 samples (-4.28 to 4.60 mV, within +-10 mV) and the loop rows at every
+       corner at 0 and 200 uA (phase margin 84.6 degrees at ff_cold and 200 uA, at least 60), ``dcoc`` drawn.
    * - 22
      - The circuit faults stop reaching the simulation once their blocks are drawn: ``postamp_load_slip`` and
        ``buffer_bias_leg_width`` patched only ``cells/*.sp``, while the receiver runs the extraction of the
@@ -192,9 +192,9 @@ or from the model or the schematic where the row says so. Each comes from the ru
      - High
      - Each circuit fault patches the cell and its layout script alike, and its ``build`` remakes that GDS
        (``make -B build/gds/postamp.gds``, ``make -B build/gds/bias.gds``).
-     - ``signoff run`` faults with every block drawn: ``postamp_load_slip`` caught by ``postamp_bw`` (4.41 to
-       5.31 GHz at the five corners, at least 6 GHz) and ``buffer_bias_leg_width`` by ``model_bandwidth`` (1.62 to
-       2.73 GHz, at least 3 GHz).
+     - ``signoff run`` faults with every block drawn: ``postamp_load_slip`` caught by ``postamp_bw`` (4.35 to
+       5.24 GHz at the five corners, at least 6 GHz) and ``buffer_bias_leg_width`` by ``model_bandwidth`` (1.64 to
+       2.74 GHz, at least 3 GHz).
    * - 23
      - Mirroring the dummy about the centre line cannot balance a row drawn dummy, main, main, dummy: the dummy's
        nets span the whole row and the main stage's only its middle (INR 41.7 fF against IN 19.4, OUTR 22.8
@@ -204,16 +204,17 @@ or from the model or the schematic where the row says so. Each comes from the ru
      - ``layout/tia_core.py`` draws the dummy as the main stage's mirror image, the two halves interleaved, so
        both stages' nets span alike; the dummy's nets were shortened, never the main stage's lengthened. The
        extraction gives IN 27.8 and INR 30.7 fF, OUTA 12.6 and OUTR 12.8, X 9.8 and 9.8, Y 12.4 and 12.3, G3 6.8
-       and 6.9, S4 17.2 and 17.4 fF (``doc/failures/extracted_supply_rejection.rst``).
-     - CI row ``supply_rejection`` at every corner (22.6 dB at ff_cold); ``bw`` (3.23 GHz) and ``bw_light``
-       (3.14 GHz) at ss_hot; ``core_bw`` in ``signoff run signoff/tia_core.toml`` (3.62 GHz at ss_hot).
+       and 6.9, S4 17.2 and 17.4 fF (``doc/failures/extracted_supply_rejection.rst``); with the power-down
+       devices drawn in, IN 30.2 and INR 33.0, Y 12.6 and 12.5, X 9.9 and 9.9 fF.
+     - CI row ``supply_rejection`` at every corner (22.8 dB at ff_cold); ``bw`` (3.20 GHz) and ``bw_light``
+       (3.12 GHz) at ss_hot; ``core_bw`` in ``signoff run signoff/tia_core.toml`` (3.56 GHz at ss_hot).
    * - 24
      - A 5% capacitance match per net may leave the supply rejection under 20 dB at ff_cold, before the other
        drawn blocks add their own imbalance.
      - Medium
      - The rejection is a project row, judged on the drawn receiver at every corner; the per-net comparison of row
        23 was a guide only.
-     - CI row ``supply_rejection``: 22.6 dB at ff_cold (at 3.60 GHz), 24.5 dB at ss_cold, 32.0 dB at ff_hot, at
+     - CI row ``supply_rejection``: 22.8 dB at ff_cold (at 3.60 GHz), 24.5 dB at ss_cold, 31.7 dB at ff_hot, at
        least 20 dB; the input-referred figure is printed beside it by ``hairo/supply.py``.
    * - 25
      - Raising R_Y for bandwidth moves two thin rows: ``step_in_ringing`` (6.8% against 10% at ff_cold) and
@@ -223,8 +224,8 @@ or from the model or the schematic where the row says so. Each comes from the ru
        bandwidth came from capacitive degeneration of the post-amplifier instead, at a cost in the noise stretch
        row (1.63 uA rms at ff_hot against 1.5), and each attempt's cost is recorded in
        ``doc/failures/drawn_receiver_bandwidth.rst``.
-     - Locked ``step`` rows at every corner (``step_in_ringing`` 8.15% at ff_cold, at most 10%);
-       ``m4_saturated`` in ``signoff run signoff/hairo_op.toml`` (35.8 mV at ss_cold, at least 0).
+     - Locked ``step`` rows at every corner (``step_in_ringing`` 8.17% at ff_cold, at most 10%);
+       ``m4_saturated`` in ``signoff run signoff/hairo_op.toml`` (34.9 mV at ss_cold, at least 0).
    * - 26
      - Waking under 1 mA of light cannot settle: the DC light range ends at 349 uA (ss_hot) to 820 uA (ff_hot), so
        at 1 mA the sink and ``ctl`` sit at their limits and v(outp, outn) never comes within 10 mV.

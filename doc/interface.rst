@@ -9,7 +9,11 @@ The figures below come from design-time runs made outside CI by ``make interface
 configurations in ``design/``. Each run names its source. "Extracted receiver" means every block extracted from
 its GDS in ``build/gds`` (capacitance only), with the floorplan's wire loads between the blocks, and "schematic"
 means every block on the schematic. The records in ``doc/runs`` hold every figure printed and say on their first line how they
-were made.
+were made. The power by block and the wake under 1 mA of light were run with the power-down devices drawn in; the
+other records were made on the drawn receiver before them, which differs from it by the devices that are off while
+``pd`` is low and by its 2.2 pF Miller capacitor, 3.3 pF before: between the two the transimpedance, bandwidth,
+noise and eye rows moved by at most 1%, and the loop's low cut-off rose from 0.48 to 0.63 MHz at its worst
+(``signoff run signoff/hairo.toml``).
 
 Output level and swing
 ----------------------
@@ -248,7 +252,43 @@ there. The reference is the bench's 100 uA source from ``vdd``, which the power 
      - 0.120
    * - total
      - 3018
-     - 3.622
+     - 3.621
+
+Wake under light beyond the range
+---------------------------------
+
+With ``pd`` high the input clamps carry up to 1 mA of light with every node within the rails. After the falling edge
+under 1 mA, which lies beyond the cancellation loop's range, the clamps release once the sinks' bias is up, and M4,
+which carries only its bias, cannot take the light: the input rises above ``vdd`` until the loop's sink takes the
+light, and the output cannot settle. Once the light returns to 200 uA the receiver recovers.
+
+.. list-table:: Wake under 1 mA, light back to 200 uA from 3.4 us, ``make light-wake`` (``doc/runs/light_wake.txt``), schematic
+   :header-rows: 1
+
+   * - Corner
+     - Highest v(iin) after the edge (V)
+     - Time above vdd (us)
+     - Recovery from 3.4 us (us)
+   * - tt
+     - 4.06
+     - 0.69
+     - 1.49
+   * - ss_cold
+     - 4.19
+     - 0.83
+     - 1.47
+   * - ss_hot
+     - 4.16
+     - 1.02
+     - 2.26
+   * - ff_cold
+     - 4.09
+     - 0.67
+     - 1.42
+   * - ff_hot
+     - 3.91
+     - 0.60
+     - 1.69
 
 Loads without a PMOS source
 ---------------------------

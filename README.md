@@ -2,7 +2,7 @@
 
 HAIRO is an inductorless optical receiver front end for short-reach optical links, on IHP SG13G2 with the 1.2 V
 `sg13_lv` MOS devices only. It turns a photodiode current into a differential voltage with 52.7 to 56.4 dBOhm of
-transimpedance and 3.23 to 4.03 GHz of bandwidth (every block drawn and extracted, see the results below) from one supply of 1.08 to
+transimpedance and 3.20 to 3.98 GHz of bandwidth (every block drawn and extracted, see the results below) from one supply of 1.08 to
 1.32 V, over -20 to 85 C.
 
 The input stage is a common-gate feedforward transimpedance amplifier. A level-shifting NMOS (M2) senses the input
@@ -11,7 +11,8 @@ as a common-gate device and feeds a common-source booster (M3) that drives the g
 Alsheikhjader et al., the feedforward common-gate transimpedance amplifier with single PMOS loads in 65 nm CMOS,
 sections 1.1 and 2.1). An identical dummy stage, its input loaded by a MIM copy of the photodiode, gives the
 pseudo-differential reference. A DC cancellation loop senses the outputs and sinks the average photocurrent at the
-input, a differential post-amplifier adds gain and source followers drive the outputs.
+input, a differential post-amplifier adds gain and source followers drive the outputs. A power-down input `pd`
+turns the receiver off to leakage, and it wakes settled within 2 us.
 
 ```
  photodiode ─► iin ─► tia_stage (main) ── outa ─┐
@@ -37,35 +38,42 @@ gave the figure.
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
 | Transimpedance at 100 MHz | >= 50 dBOhm | 52.7 dBOhm | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
-| -3 dB bandwidth | >= 3 GHz (stretch 4) | 3.23 GHz | ss_hot | extracted receiver | `signoff run signoff/hairo.toml` |
-| Peaking | <= 1.5 dB | 0.28 dB | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
-| Input-referred noise, 10 MHz to 5 GHz | <= 2 uA rms (stretch 1.5) | 1.63 uA rms | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
-| Eye, 5 Gb/s PRBS7, 100 uA pp, typical | >= 20 mV | 49.7 mV | tt | extracted receiver | `signoff run signoff/hairo.toml` |
-| Eye, every corner | >= 20 mV | 42.4 mV | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
-| Eye, 40 mismatch samples | >= 20 mV | 47.8 mV | tt, sample 40 | extracted receiver | `signoff run signoff/hairo.toml` |
-| Cancellation loop phase margin, 0 and 200 uA | >= 60 deg | 91.0 deg | ff_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
-| Low cut-off, 0 and 200 uA | <= 1 MHz | 0.48 MHz | ff_cold, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
-| Output offset, mean +- 3 sigma of 40 samples | within +-10 mV | -4.6 to 5.5 mV | tt | extracted receiver | `signoff run signoff/hairo.toml` |
+| -3 dB bandwidth | >= 3 GHz (stretch 4) | 3.20 GHz | ss_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Peaking | <= 1.5 dB | 0.35 dB | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
+| Input-referred noise, 10 MHz to 5 GHz | <= 2 uA rms (stretch 1.5) | 1.64 uA rms | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Eye, 5 Gb/s PRBS7, 100 uA pp, typical | >= 20 mV | 49.4 mV | tt | extracted receiver | `signoff run signoff/hairo.toml` |
+| Eye, every corner | >= 20 mV | 42.3 mV | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Eye, 40 mismatch samples | >= 20 mV | 47.2 mV | tt, sample 14 | extracted receiver | `signoff run signoff/hairo.toml` |
+| Cancellation loop phase margin, 0 and 200 uA | >= 60 deg | 84.6 deg | ff_cold, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
+| Low cut-off, 0 and 200 uA | <= 1 MHz | 0.63 MHz | ff_cold, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
+| Output offset, mean +- 3 sigma of 40 samples | within +-10 mV | -4.3 to 4.6 mV | tt | extracted receiver | `signoff run signoff/hairo.toml` |
 | Power, 1.2 V, 27 C, no light | <= 5 mW | 3.62 mW | tt | extracted receiver | `signoff run signoff/hairo.toml` |
-| Overshoot of v(outp, outn) on a 10 uA, 30 ps step | <= 15% | 12.6% | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
-| Second peak of v(outp, outn) past its final value | <= 3% | 0.78% | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
-| Second peak of v(IN) past its final value | <= 10% | 8.15% | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
-| Supply rejection at v(outp, outn), 10 MHz to 5 GHz (project row) | >= 20 dB | 22.6 dB (164 uA/V at the input) | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
-| -3 dB bandwidth at 200 uA of DC light (project row) | >= 3 GHz | 3.14 GHz | ss_hot | extracted receiver | `signoff run signoff/hairo.toml` |
-| Post-amplifier bandwidth in the receiver (project row) | >= 6 GHz | 7.51 GHz | ss_hot | extracted receiver | `signoff run signoff/hairo.toml` |
-| Sense filter pole over the loop crossover (project row) | >= 5 | 9.70 | ff_cold, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
-| Differential output after power-up, from 6 us, 0 and 200 uA (project row) | <= 10 mV | 2.11 mV | ss_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
-| OTA output from the nearer rail after power-up, 0 and 200 uA (project row) | >= 100 mV | 272 mV | ss_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
-| Model bandwidth against the transistors | <= 10% | 1.20% | ff_cold | model | `signoff run signoff/hairo.toml` |
+| Overshoot of v(outp, outn) on a 10 uA, 30 ps step | <= 15% | 13.1% | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
+| Second peak of v(outp, outn) past its final value | <= 3% | 0.83% | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
+| Second peak of v(IN) past its final value | <= 10% | 8.17% | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
+| Supply current with pd high, no light (project row) | <= 5 uA | 3.63 uA | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Supply current with pd high, 1 mA of light (project row) | <= 5 uA | 3.58 uA | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Highest node under vdd with pd high, 1 mA of light (project row) | >= 0 mV | 0.0000008 mV | ss_cold | extracted receiver | `signoff run signoff/hairo.toml` |
+| \|v(outp, outn)\| with pd high (project row) | <= 10 mV | under 1 nV | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Wake time from the falling edge of pd, 0 and 200 uA (project row) | <= 2 us | 1.69 us | ss_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
+| Burst eye 2 us after the edge, 0 and 200 uA (project row) | >= 20 mV | 42.1 mV | ff_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
+| Time to go off from the rising edge of pd (project row) | <= 1 us | 51 ns | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Supply rejection at v(outp, outn), 10 MHz to 5 GHz (project row) | >= 20 dB | 22.8 dB | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
+| -3 dB bandwidth at 200 uA of DC light (project row) | >= 3 GHz | 3.12 GHz | ss_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Post-amplifier bandwidth in the receiver (project row) | >= 6 GHz | 7.49 GHz | ss_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Sense filter pole over the loop crossover (project row) | >= 5 | 6.48 | ff_cold, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
+| Differential output after power-up, from 6 us, 0 and 200 uA (project row) | <= 10 mV | 0.84 mV | ss_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
+| OTA output from the nearer rail after power-up, 0 and 200 uA (project row) | >= 100 mV | 271 mV | ss_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
+| Model bandwidth against the transistors | <= 10% | 1.11% | ff_cold | model | `signoff run signoff/hairo.toml` |
 | Model transimpedance at 100 MHz (project row) | >= 50 dBOhm | 52.7 dBOhm | ff_hot | model | `signoff run signoff/hairo.toml` |
-| Model bandwidth (project row) | >= 3 GHz | 3.20 GHz | ss_hot | model | `signoff run signoff/hairo.toml` |
-| Drawn core alone, -3 dB bandwidth to v(outa, outr) | >= 3 GHz | 3.62 GHz | ss_hot | extracted core | `signoff run signoff/tia_core.toml` |
+| Model bandwidth (project row) | >= 3 GHz | 3.17 GHz | ss_hot | model | `signoff run signoff/hairo.toml` |
+| Drawn core alone, -3 dB bandwidth to v(outa, outr) | >= 3 GHz | 3.56 GHz | ss_hot | extracted core | `signoff run signoff/tia_core.toml` |
 | Drawn post-amplifier alone, bandwidth | >= 6 GHz | 8.09 GHz | ss_hot | extracted post-amplifier | `signoff run signoff/postamp.toml` |
-| Drawn buffer alone, bandwidth into 50 fF | >= 5.3 GHz | 5.49 GHz | ss_hot | extracted buffer | `signoff run signoff/obuf.toml` |
-| Drawn loop alone, sink current at full control | >= 360 uA | 391 uA | ss_hot | extracted cancellation loop | `signoff run signoff/dcoc.toml` |
-| Drawn bias alone, worst output error | <= 5% | 3.40% | ff_hot | extracted bias | `signoff run signoff/bias.toml` |
-| M2 V_DS - V_dsat (project row) | >= 50 mV | 156 mV | ff_hot | schematic | `signoff run signoff/hairo_op.toml` |
-| M4 V_DS - V_dsat (project row) | >= 0 mV | 35.8 mV | ss_cold | schematic | `signoff run signoff/hairo_op.toml` |
+| Drawn buffer alone, bandwidth into 50 fF | >= 5.3 GHz | 5.44 GHz | ss_hot | extracted buffer | `signoff run signoff/obuf.toml` |
+| Drawn loop alone, sink current at full control | >= 360 uA | 389 uA | ss_hot | extracted cancellation loop | `signoff run signoff/dcoc.toml` |
+| Drawn bias alone, worst output error | <= 5% | 3.38% | ff_hot | extracted bias | `signoff run signoff/bias.toml` |
+| M2 V_DS - V_dsat (project row) | >= 50 mV | 157 mV | ff_hot | schematic | `signoff run signoff/hairo_op.toml` |
+| M4 V_DS - V_dsat (project row) | >= 0 mV | 34.9 mV | ss_cold | schematic | `signoff run signoff/hairo_op.toml` |
 | Booster current I(M3) (project row) | <= 250 uA | 212 uA | ff_hot | schematic | `signoff run signoff/hairo_op.toml` |
 | Post-amplifier tail V_DS - V_dsat (project row) | >= 0 mV | 26.9 mV | ss_hot | schematic | `signoff run signoff/hairo_op.toml` |
 | Buffer sinks V_DS - V_dsat (project row) | >= 0 mV | 59.4 mV | ss_hot | schematic | `signoff run signoff/hairo_op.toml` |
@@ -73,7 +81,8 @@ gave the figure.
 Drawing every block cost bandwidth. With the core alone drawn the receiver gave 3.17 GHz at ss_hot; with all five
 blocks drawn and the floorplan's wires added, 2.94 GHz, under the 3 GHz of row `bw`. The post-amplifier's pair is
 now degenerated between split tails by 200 Ohm and two 62 fF MIMs, and the buffer's followers are 24 um wide:
-3.23 GHz at ss_hot, 3.14 GHz under 200 uA of light, every binding row met. The 3.4 GHz aimed for the drawn
+3.23 GHz at ss_hot, 3.14 GHz under 200 uA of light, every binding row met (3.20 and 3.12 GHz with the
+power-down devices drawn in). The 3.4 GHz aimed for the drawn
 receiver is not reached and stands in `signoff/pending` as `bw_margin` with the three recorded attempts of
 `doc/failures/drawn_receiver_bandwidth.rst` (3.36 GHz by resizing alone at 51.4 dBOhm, 3.33 GHz with larger MIMs
 at 15.5% step overshoot at ff_cold). The degeneration costs the noise stretch row: 1.63 uA rms at ff_hot against
@@ -81,8 +90,8 @@ at 15.5% step overshoot at ff_cold). The degeneration costs the noise stretch ro
 lowers. The bandwidth stretch row (4 GHz) is missed at ss_hot. Both stretch rows are printed and do not gate.
 
 The core is drawn as its own mirror image, main and dummy halves interleaved, so that each net of the dummy carries
-its counterpart's wiring (IN 27.8 and INR 30.7 fF, OUTA 12.6 and OUTR 12.8, Y 12.4 and 12.3 fF in the extraction).
-The supply rejection of v(outp, outn), a project row at every corner, is 22.6 dB at its worst (ff_cold, 3.6 GHz),
+its counterpart's wiring (IN 30.2 and INR 33.0 fF, OUTA 12.6 and OUTR 12.8, Y 12.6 and 12.5 fF in the extraction).
+The supply rejection of v(outp, outn), a project row at every corner, is 22.8 dB at its worst (ff_cold),
 where the first drawing of the core gave 4.4 dB.
 
 The project's own rows are listed in `signoff/hairo.toml` and all met. Device headroom and booster current are
@@ -96,9 +105,10 @@ against the run's own final value, so a receiver that starts in a wrong state fa
 (100 fF and 20 Ohm) has no junction of its own: with light and no supply the input node rises above the supply
 until the sinks turn on during the ramp, where a real photodiode would clamp it at its forward voltage.
 
-The whole of `.ci/run` on a fresh clone, with an empty HOME, took 8 min 39 s of wall time on 8 cores (59 min of
-CPU), with two other single-thread simulations sharing the machine; in it the rows of `signoff run
-signoff/hairo.toml` took 440 s and its two faults 31 s. Each configuration ends `SIGNOFF PASS`, and the lock check passes.
+The whole of `.ci/run` on a fresh clone, with an empty HOME, took 13 min 25 s of wall time on 8 cores (94 min of
+CPU), three short single-thread simulations sharing the machine at its start; in it the rows of `signoff run
+signoff/hairo.toml` took 693 s and its three faults 53 s. One run of the `burst` bench (ss_hot, 200 uA, extracted
+receiver) takes 86 s on one thread. Each configuration ends `SIGNOFF PASS`, and the lock check passes.
 The figures above and the datasheet's table come from `make check` in the working tree, whose values that run
 repeats.
 
@@ -108,6 +118,62 @@ The full table of every row with its minimum, typical and maximum over the corne
 a user of the IP needs (DC light range, output level and swing, supply rejection, the eye under overload, power by
 block) are design-time runs on the drawn receiver described in [`doc/interface.rst`](doc/interface.rst) and made by
 `make interface`.
+
+### Power-down
+
+`pd` high turns the receiver off. It is a CMOS input at the corner's `vdd`; the benches drive it from a source with
+100 ps edges behind 1 kOhm, and every bench that does not test the mode holds it low. No bias branch conducts while
+off, the 100 uA reference is sunk to `vss` inside the bias, and every node sits at a rail or on a device that holds
+it:
+
+| block | with `pd` high |
+|---|---|
+| `bias` | `xsref` sinks the reference, so every NMOS mirror goes off; the PMOS mirror's gates and its stacks' middle nodes go to `vdd`; `ib_core`, `ib_pa` and `ib_buf` go to `vss` and `ib_dcoc` to `vdd`, each to the rail its block's mirror input rests on |
+| `tia_core` | a PMOS header over each R_Y and over the VB2 replica opens, Y, VB2 and VB3 go to `vss`, so M1, M2 and M3 are off; a 12 um clamp at each stage's input gives the light a path to `vss`, its gate released after the edge only once the sinks' bias `ib` is up |
+| `dcoc` | the OTA's tail and pair well go to `vdd`, its first stage and `ctl` to `vss`, and the replica sink's gate to `vss` |
+| `obuf` | both outputs are pulled to `vdd` by 0.5 um PMOS, so v(outp, outn) is zero |
+| `postamp` | no switch: its tail and PMOS mirror are off with `ib_pa` at `vss` |
+
+The headers add 16 to 33 Ohm to R_Y, so each R_Y resistor is 24 Ohm shorter than before, and R_X, R_O and the
+booster's gain are unchanged at tt. The cancellation loop's Miller capacitor is 2.2 pF, down from 3.3 pF, so that
+the loop settles the 200 uA of light within the wake time: its low cut-off rises to 0.63 MHz at ff_cold (at most
+1 MHz) and its phase margin is 84.6 degrees at worst.
+
+| corner | current off, no light | current off, 1 mA of light | wake, 0 uA | wake, 200 uA | burst eye, 0 / 200 uA | going off |
+|---|---|---|---|---|---|---|
+| tt | 0.075 uA | 0.074 uA | 0.75 us | 1.06 us | 49.4 / 49.2 mV | 26 ns |
+| ss_cold | 0.0007 uA | 0.0007 uA | 1.17 us | 1.26 us | 56.4 / 55.7 mV | 26 ns |
+| ss_hot | 0.19 uA | 0.19 uA | 0.88 us | 1.69 us | 52.5 / 51.4 mV | 29 ns |
+| ff_cold | 0.041 uA | 0.041 uA | 1.18 us | 1.24 us | 63.0 / 62.8 mV | 28 ns |
+| ff_hot | 3.63 uA | 3.58 uA | 0.43 us | 1.19 us | 42.2 / 42.1 mV | 51 ns |
+
+All figures are from `signoff run signoff/hairo.toml` (extracted receiver), rows `off_current` and
+`off_light_current` (at most 5 uA, the reference not counted), `wake` (at most 2 us), `burst_eye` (at least 20 mV)
+and `off_time` (at most 1 us). While off under 1 mA of light every node of the receiver stays under `vdd` (row
+`off_light_headroom`) with the input under 0.1 V, and |v(outp, outn)| is under a microvolt (row `off_output`). The
+wake time is the latest of three: v(outp, outn) within 10 mV, the supply current within 5% of the operating point
+with `pd` low, and `ctl` at least 100 mV from either rail; the loop's settling sets it. The burst is the eye bench's
+PRBS7, 100 uA peak-to-peak from 2 us after the edge; its bench steps at up to 2 ns through the wake and at 10 ps
+breakpoints over the pattern. The aims of 1 uA off (3.6 uA at ff_hot, the post-amplifier tails' leakage at 85 C)
+and 1 us of wake (1.69 us at ss_hot, 200 uA) are not reached and stand in `signoff/pending`.
+
+Under 1 mA of light, beyond the loop's range, the receiver does not settle (as the light range predicts), and after
+the edge the input rises above `vdd` for about 1 us (4.2 V at ss_hot on the schematic, the bench's photodiode having
+no junction) until the loop's sink takes the light from M4. This stands open in `signoff/pending` as
+`light_1ma_wake`. Once the light returns to 200 uA the receiver recovers (`make light-wake`,
+`doc/runs/light_wake.txt`).
+
+What the mode costs the other rows, from the same run against the one before it (`signoff run
+signoff/hairo.toml` at the previous commit, every block drawn): the bandwidth at ss_hot 3.20 GHz against 3.23, under
+200 uA of light 3.12 against 3.14, the noise at ff_hot 1.64 against 1.63 uA rms, the offset -4.3 to 4.6 mV against
+-4.6 to 5.5 mV, and the power at tt 3.621 against 3.622 mW. The clamps' drains on IN and INR and the headers' wiring
+cost the bandwidth; the drawn core alone gives 3.57 GHz at ss_hot (`signoff run signoff/tia_core.toml`).
+
+The planted fault `tests/faults/reference_sink_gate_on_vss.patch` draws the reference sink's gate on `vss` in the
+bias cell and its layout, so the reference still flows into the bias while off; the row `off_current` catches it
+(30.6 uA at tt). The model (`model/hairo_rx.va`) has the same `pd` port: its supply current, outputs, input clamp and
+reference input follow `pd` through a smooth step at half the supply, fitted from operating points of the blocks
+with `pd` high; its wake-up transient is not modelled.
 
 ### Model
 
@@ -126,11 +192,11 @@ and simulates the transistor receiver's AC in the same run.
 
 | corner | bandwidth error | model Zt (transistors) | model bandwidth (transistors) | model noise (transistors) |
 |---|---|---|---|---|
-| tt | 0.76% | 54.20 dBOhm (54.19) | 3.625 GHz (3.652) | 1.424 uA rms (1.426) |
-| ss_cold | 0.85% | 55.42 dBOhm (55.43) | 3.626 GHz (3.657) | 1.274 uA rms (1.279) |
-| ss_hot | 1.03% | 54.64 dBOhm (54.61) | 3.198 GHz (3.232) | 1.445 uA rms (1.454) |
-| ff_cold | 1.20% | 56.36 dBOhm (56.43) | 3.982 GHz (4.031) | 1.297 uA rms (1.296) |
-| ff_hot | 0.69% | 52.72 dBOhm (52.71) | 3.657 GHz (3.683) | 1.631 uA rms (1.629) |
+| tt | 0.68% | 54.19 dBOhm (54.20) | 3.590 GHz (3.615) | 1.439 uA rms (1.442) |
+| ss_cold | 0.84% | 55.41 dBOhm (55.44) | 3.593 GHz (3.623) | 1.293 uA rms (1.299) |
+| ss_hot | 0.88% | 54.64 dBOhm (54.62) | 3.175 GHz (3.203) | 1.462 uA rms (1.472) |
+| ff_cold | 1.11% | 56.34 dBOhm (56.42) | 3.936 GHz (3.981) | 1.313 uA rms (1.312) |
+| ff_hot | 0.58% | 52.71 dBOhm (52.71) | 3.618 GHz (3.639) | 1.644 uA rms (1.642) |
 
 The figures are from the `model` bench of `signoff run signoff/hairo.toml` (model, against the extracted
 receiver, every block drawn). The model is small-signal: its outputs, sink and booster never limit, its loop is
@@ -139,7 +205,7 @@ fitted at 0 uA of light, and its output impedance holds for loads near 50 fF.
 The model's circuit fault, `tests/faults/buffer_bias_leg_width.patch`, draws the buffer's bias leg a tenth as wide,
 in `cells/bias.sp` and `layout/bias.py` alike, and its `build` remakes `build/gds/bias.gds`. The refitted model
 follows the transistors, so `model_bw` cannot see it, and the row `model_bandwidth` catches it at every corner
-(1.62 to 2.73 GHz against 3 GHz, model, `signoff run signoff/hairo.toml` faults).
+(1.64 to 2.74 GHz against 3 GHz, model, `signoff run signoff/hairo.toml` faults).
 
 The records too long for CI run on the model: `make records` writes `doc/runs/long_records.txt` (PRBS15 with the
 model's noise for the eye, the bathtub and the sensitivity at a bit error ratio of 1e-12, and baseline wander under
@@ -159,11 +225,11 @@ and extraction and one bench with the block in place in the receiver's chain; th
 
 | block | picture | area | LVS | wiring extracted | its row, worst corner |
 |---|---|---|---|---|---|
-| `tia_core` | ![tia_core layout](doc/tia_core_layout.png) | 5847.6 um2 | 31 devices, 7 ports | 333.2 fF | `core_bw` 3.62 GHz at ss_hot (>= 3) |
+| `tia_core` | ![tia_core layout](doc/tia_core_layout.png) | 6800.5 um2 | 44 devices, 8 ports | 428.1 fF | `core_bw` 3.56 GHz at ss_hot (>= 3) |
 | `postamp` | ![postamp layout](doc/postamp_layout.png) | 1313.3 um2 | 14 devices, 7 ports | 102.6 fF | `postamp_bw` 8.09 GHz at ss_hot (>= 6) |
-| `obuf` | ![obuf layout](doc/obuf_layout.png) | 454.0 um2 | 5 devices, 7 ports | 31.2 fF | `buffer_bw` 5.49 GHz at ss_hot (>= 5.3) |
-| `dcoc` | ![dcoc layout](doc/dcoc_layout.png) | 6797.2 um2 | 24 devices, 9 ports | 192.2 fF | `sink_range` 391 uA at ss_hot (>= 360) |
-| `bias` | ![bias layout](doc/bias_layout.png) | 1451.5 um2 | 16 devices, 7 ports | 123.5 fF | `bias_currents` 3.40% at ff_hot (<= 5) |
+| `obuf` | ![obuf layout](doc/obuf_layout.png) | 496.7 um2 | 9 devices, 8 ports | 37.2 fF | `buffer_bw` 5.44 GHz at ss_hot (>= 5.3) |
+| `dcoc` | ![dcoc layout](doc/dcoc_layout.png) | 6088.4 um2 | 30 devices, 10 ports | 187.2 fF | `sink_range` 389 uA at ss_hot (>= 360) |
+| `bias` | ![bias layout](doc/bias_layout.png) | 1639.7 um2 | 29 devices, 8 ports | 152.3 fF | `bias_currents` 3.38% at ff_hot (<= 5) |
 
 Every block has zero DRC errors and LVS matched. In `tia_core` the dummy stage is the main stage's mirror image,
 the halves of the two interleaved in every row, so both stages' nets span alike; the booster coupling MIMs sit
@@ -182,11 +248,11 @@ the post-amplifier loads it:
 
 | corner | bandwidth | transimpedance at 100 MHz | peaking | source |
 |---|---|---|---|---|
-| tt | 4.06 GHz | 52.3 dBOhm | 0.24 dB | extracted core |
-| ss_cold | 4.00 GHz | 53.1 dBOhm | 0.42 dB | extracted core |
-| ss_hot | 3.62 GHz | 53.1 dBOhm | 0.21 dB | extracted core |
-| ff_cold | 4.36 GHz | 53.3 dBOhm | 0.48 dB | extracted core |
-| ff_hot | 4.19 GHz | 51.4 dBOhm | 0.13 dB | extracted core |
+| tt | 3.99 GHz | 52.3 dBOhm | 0.30 dB | extracted core |
+| ss_cold | 3.94 GHz | 53.1 dBOhm | 0.52 dB | extracted core |
+| ss_hot | 3.56 GHz | 53.1 dBOhm | 0.28 dB | extracted core |
+| ff_cold | 4.29 GHz | 53.3 dBOhm | 0.55 dB | extracted core |
+| ff_hot | 4.12 GHz | 51.4 dBOhm | 0.16 dB | extracted core |
 
 ### Floorplan
 
@@ -199,17 +265,17 @@ substrate, the two nets of each pair of equal length.
 
 | net | length | wire load |
 |---|---|---|
-| `iin`, `inr` | 68.5 um | 4.54 fF each |
-| `outa`, `outr` | 53.0 um | 3.51 fF each |
+| `iin`, `inr` | 77.9 um | 5.17 fF each |
+| `outa`, `outr` | 53.8 um | 3.56 fF each |
 | `amp_p`, `amp_n` | 31.8 um | 2.11 fF each |
 | `outp`, `outn` | 105.1 um | 6.97 fF each |
-| `ib_core` | 10.3 um | 0.69 fF |
-| `ib_pa` | 87.8 um | 5.82 fF |
-| `ib_buf` | 114.1 um | 7.57 fF |
-| `ib_dcoc` | 185.6 um | 12.31 fF |
+| `ib_core` | 11.1 um | 0.74 fF |
+| `ib_pa` | 89.4 um | 5.93 fF |
+| `ib_buf` | 115.7 um | 7.67 fF |
+| `ib_dcoc` | 187.2 um | 12.41 fF |
 
 Every bench that writes the chain out (`core`, `offset`, `loop`, the block benches, the model's fit) instances the
-same `hairo_wires`.
+same `hairo_wires`. The `pd` line reaches four blocks but carries no signal, so it has no wire load.
 
 ## Tools
 
@@ -241,10 +307,10 @@ project needs and calls `make check`.
 | `make check` | the layout, the pytest cases, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make design` | design-time runs of the input stage and the loop's sign, written to `doc/runs` |
 | `make crossings` | the shortest benches at the four crossings of the supply, temperature and corner ranges, written to `doc/runs/crossings.txt` |
-| `make prbs` | writes the eye's PRBS7 sources, `benches/prbs7.inc` and `design/prbs7_level.inc` |
+| `make prbs` | writes the PRBS7 sources, `benches/prbs7.inc`, `benches/burst_prbs7.inc` and `design/prbs7_level.inc` |
 | `make model` | fits and compares the model at tt |
 | `make records` | the long records on the model at every corner, written to `doc/runs/long_records.txt` |
-| `make interface` | the interface figures on the drawn receiver and the load variants, written to `doc/runs` |
+| `make interface` | the interface figures on the drawn receiver, the load variants and the wake under 1 mA of light, written to `doc/runs` |
 | `make datasheet` | the datasheet and its curves, from the last `signoff run` of each configuration |
 
 `signoff sim signoff/hairo.toml BENCH --corner tt` runs one bench at one corner.
@@ -254,7 +320,7 @@ project needs and calls `make check`.
 | folder | contents |
 |---|---|
 | `cells/` | one block a file: `tia_core`, `dcoc`, `postamp`, `obuf`, `bias`; `hairo_rx.sp` holds `hairo_fe` and `hairo_rx` |
-| `benches/` | ngspice decks: `ac`, `ac_light`, `noise`, `eye`, `loop`, `offset`, `power`, `step`, `powerup`, `supply`, `op`, and `core`, `postamp`, `obuf`, `dcoc`, `bias` for the drawn blocks |
+| `benches/` | ngspice decks: `ac`, `ac_light`, `noise`, `eye`, `loop`, `offset`, `power`, `step`, `powerup`, `supply`, `off`, `wake`, `burst`, `op`, and `core`, `postamp`, `obuf`, `dcoc`, `bias` for the drawn blocks |
 | `model/` | the Verilog-A model and its fit |
 | `hairo/` | measurements used as the benches' post scripts and by the design-time runs, and the PRBS writer |
 | `tests/` | pytest cases; `tests/cases` holds hand-written broken inputs, `tests/faults` the planted faults |
@@ -270,6 +336,7 @@ project needs and calls `make check`.
 | `iin` | input | photodiode current; current into the pin raises v(outp) - v(outn) |
 | `outp`, `outn` | output | differential output, 50 fF load each |
 | `iref` | input | 100 uA reference current from a source at vdd |
+| `pd` | input | power-down, CMOS level at vdd; high turns the receiver off |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
 `hairo_fe` has the same ports plus `ctl` (the cancellation OTA output) and `sg` (the sink gate), which `hairo_rx`

@@ -21,6 +21,7 @@ The top cell is `hairo_rx` in `cells/hairo_rx.sp`.
 | `iin` | input | photodiode current; current into the pin raises v(outp) - v(outn) |
 | `outp`, `outn` | output | differential output |
 | `iref` | input | reference current, from a source at `vdd` |
+| `pd` | input | power-down, CMOS level at `vdd`; high turns the receiver off |
 | `vdd` | supply | core supply |
 | `vss` | supply | ground |
 
@@ -182,22 +183,52 @@ because the loop's response is not first order.
 
 ## Area and power by block
 
-Every block is drawn. Each area is the LVS figure of `signoff run signoff/BLOCK.toml` and the wiring capacitance
+Every block is drawn, with its power-down devices. Each area is the LVS figure of `signoff run signoff/BLOCK.toml` and the wiring capacitance
 its extraction's. Power is from `make block-power` at tt, 1.2 V, with no light (extracted receiver); the
 cancellation sinks take their current from the input stage and are counted there.
 
 | Block | Area (um2) | Wiring extracted (fF) | Current (uA) | Power (mW) |
 |---|---|---|---|---|
-| `tia_core` | 5847.6 | 333.2 | 1424 | 1.709 |
+| `tia_core` | 6800.5 | 428.1 | 1424 | 1.709 |
 | `postamp` | 1313.3 | 102.6 | 807 | 0.968 |
-| `obuf` | 454.0 | 31.2 | 583 | 0.700 |
-| `bias` | 1451.5 | 123.5 | 81 | 0.097 |
-| `dcoc` | 6797.2 | 192.2 | 23 | 0.028 |
+| `obuf` | 496.7 | 37.2 | 583 | 0.700 |
+| `bias` | 1639.7 | 152.3 | 81 | 0.097 |
+| `dcoc` | 6088.4 | 187.2 | 23 | 0.028 |
 | reference input (bench source) | | | 100 | 0.120 |
-| total | 15863.6 (blocks alone) | | 3018 | 3.622 |
+| total | 16338.6 (blocks alone) | | 3018 | 3.621 |
 
 The blocks are not assembled into one cell; the floorplan in the README places them to scale and sizes the wires
 between them.
+
+## Power-down
+
+With `pd` high every bias branch is cut and the 100 uA reference is sunk to `vss` inside the bias. Headers over the
+input stage's booster loads open and Y and VB2 are pulled to `vss`, so the input devices are off, and a clamp at
+each stage's input gives the photocurrent a path to `vss`. The outputs are pulled to `vdd`, the cancellation OTA's
+first stage and `ctl` to `vss`. The figures below are from `signoff run signoff/hairo.toml` (extracted receiver);
+the supply current does not count the reference.
+
+| Corner | Current off, no light (uA) | Current off, 1 mA of light (uA) | Wake, 0 uA (us) | Wake, 200 uA (us) | Burst eye, 0 / 200 uA (mV) | Going off (ns) |
+|---|---|---|---|---|---|---|
+| tt | 0.075 | 0.074 | 0.75 | 1.06 | 49.4 / 49.2 | 26 |
+| ss_cold | 0.0007 | 0.0007 | 1.17 | 1.26 | 56.4 / 55.7 | 26 |
+| ss_hot | 0.19 | 0.19 | 0.88 | 1.69 | 52.5 / 51.4 | 29 |
+| ff_cold | 0.041 | 0.041 | 1.18 | 1.24 | 63.0 / 62.8 | 28 |
+| ff_hot | 3.63 | 3.58 | 0.43 | 1.19 | 42.2 / 42.1 | 51 |
+
+The wake time runs from the falling edge of `pd` to the latest of three events: v(outp, outn) within 10 mV of zero
+for good, the supply current within 5% of its settled value, and `ctl` at least 100 mV from either rail. The burst
+is a 5 Gb/s PRBS7 of 100 uA peak-to-peak starting 2 us after the edge. Going off is the time from the rising edge
+until the supply current stays under 5 uA.
+
+![Wake-up](wake.png)
+
+v(outp, outn) and the supply current from the falling edge of `pd` under 200 uA of DC light at every corner,
+extracted receiver, from `signoff sim signoff/hairo.toml wake --corner CORNER -j 2`.
+
+Under 1 mA of DC light, beyond the cancellation range, the receiver wakes but cannot null its output, and for about
+1 us after the edge the input rises above `vdd` until the loop's sink takes the light (schematic, `make
+light-wake`). It recovers once the light returns into the range.
 
 ## Departures from the specification
 

@@ -22,6 +22,7 @@ The top cell is `hairo_rx` in `cells/hairo_rx.sp`.
 | `iin` | input | photodiode current; current into the pin raises v(outp) - v(outn) |
 | `outp`, `outn` | output | differential output |
 | `iref` | input | reference current, from a source at `vdd` |
+| `pd` | input | power-down, CMOS level at `vdd`; high turns the receiver off |
 | `vdd` | supply | core supply |
 | `vss` | supply | ground |
 
@@ -86,54 +87,67 @@ mismatch alone. Worst at names the point whose figure lies nearest its limit. A 
 
 | Row | Parameter | Conditions | Limit | Min | Typ | Max | Unit | Worst at | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `bias_currents` | Worst error of the four bias outputs against their nominal currents (ib_core, ib_pa and ib_buf 20 uA, ib_dcoc 10 uA), each into its own block | all corners | <= 5 | 0.417 | 1.01 | 3.40 | % | ff_hot | met | extracted bias | `signoff run signoff/bias.toml` |
-| `sink_range` | Cancellation sink current at the end of the loop's control, the largest DC light for which the loop holds v(outp, outn) within 10 mV with V(IN) at 0.25 V or more | all corners | >= 360 | 391 | 653 | 866 | uA | ss_hot | met | extracted cancellation loop | `signoff run signoff/dcoc.toml` |
+| `bias_currents` | Worst error of the four bias outputs against their nominal currents (ib_core, ib_pa and ib_buf 20 uA, ib_dcoc 10 uA), each into its own block | all corners | <= 5 | 0.417 | 1.01 | 3.38 | % | ff_hot | met | extracted bias | `signoff run signoff/bias.toml` |
+| `sink_range` | Cancellation sink current at the end of the loop's control, the largest DC light for which the loop holds v(outp, outn) within 10 mV with V(IN) at 0.25 V or more | all corners | >= 360 | 389 | 653 | 866 | uA | ss_hot | met | extracted cancellation loop | `signoff run signoff/dcoc.toml` |
 | `zt` | Transimpedance at 100 MHz | all corners | >= 50 | 52.7 | 54.2 | 56.4 | dBOhm | ff_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `bw` | -3 dB bandwidth | all corners | >= 3 | 3.23 | 3.65 | 4.03 | GHz | ss_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `bw_stretch` | -3 dB bandwidth, stretch | all corners | >= 4 | 3.23 | 3.65 | 4.03 | GHz | ss_hot | missed (stretch) | extracted receiver | `signoff run signoff/hairo.toml` |
-| `peaking` | Peaking above the 100 MHz transimpedance | all corners | <= 1.5 | 0.0514 | 0.112 | 0.285 | dB | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `noise` | Differential output noise from 10 MHz to 5 GHz over the mid-band transimpedance | all corners | <= 2 | 1.28 | 1.43 | 1.63 | uA rms | ff_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `noise_stretch` | Input-referred noise, stretch | all corners | <= 1.5 | 1.28 | 1.43 | 1.63 | uA rms | ff_hot | missed (stretch) | extracted receiver | `signoff run signoff/hairo.toml` |
-| `eye_tt` | Vertical eye opening, differential, typical | tt | >= 20 | 49.7 | 49.7 | 49.7 | mV | tt | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `eye` | Vertical eye opening, differential | all corners | >= 20 | 42.4 | 49.7 | 64.5 | mV | ff_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `eye_mismatch` | Vertical eye opening over the 40-sample mismatch set | tt, 40 mismatch samples | >= 20 | 47.8 | 49.7 | 51.9 | mV | tt sample 40 | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `step_out_overshoot` | Overshoot of v(outp, outn) on a 10 uA, 30 ps photocurrent step | all corners | <= 15 | 7.88 | 9.60 | 12.6 | % | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `step_out_ringing` | Second peak of v(outp, outn) past its final value on the same step | all corners | <= 3 | 0.258 | 0.363 | 0.784 | % | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `step_in_ringing` | Second peak of v(IN) past its final value on the same step | all corners | <= 10 | 1.03 | 2.37 | 8.15 | % | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `loop_pm` | Cancellation loop phase margin at 0 and 200 uA of DC photocurrent | all corners, ipd_dc = 0 | >= 60 | 91.1 | 94.0 | 95.1 | deg | ff_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `loop_pm` | Cancellation loop phase margin at 0 and 200 uA of DC photocurrent | all corners, ipd_dc = 200u | >= 60 | 91.0 | 93.1 | 94.4 | deg | ff_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `loop_flow` | Low cut-off at 0 and 200 uA of DC photocurrent | all corners, ipd_dc = 0 | <= 1 | 0.174 | 0.244 | 0.320 | MHz | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `loop_flow` | Low cut-off at 0 and 200 uA of DC photocurrent | all corners, ipd_dc = 200u | <= 1 | 0.218 | 0.364 | 0.479 | MHz | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `offset` | Buffer output offset, differential, untrimmed, mean +- 3 sigma | tt, mean +- 3 sigma of 40 samples | -10 to 10 | -4.55 | not run | 5.50 | mV | tt, mean + 3 sigma | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `bw` | -3 dB bandwidth | all corners | >= 3 | 3.20 | 3.61 | 3.98 | GHz | ss_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `bw_stretch` | -3 dB bandwidth, stretch | all corners | >= 4 | 3.20 | 3.61 | 3.98 | GHz | ss_hot | missed (stretch) | extracted receiver | `signoff run signoff/hairo.toml` |
+| `peaking` | Peaking above the 100 MHz transimpedance | all corners | <= 1.5 | 0.0794 | 0.112 | 0.346 | dB | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `noise` | Differential output noise from 10 MHz to 5 GHz over the mid-band transimpedance | all corners | <= 2 | 1.30 | 1.44 | 1.64 | uA rms | ff_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `noise_stretch` | Input-referred noise, stretch | all corners | <= 1.5 | 1.30 | 1.44 | 1.64 | uA rms | ff_hot | missed (stretch) | extracted receiver | `signoff run signoff/hairo.toml` |
+| `eye_tt` | Vertical eye opening, differential, typical | tt | >= 20 | 49.4 | 49.4 | 49.4 | mV | tt | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `eye` | Vertical eye opening, differential | all corners | >= 20 | 42.3 | 49.4 | 63.9 | mV | ff_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `eye_mismatch` | Vertical eye opening over the 40-sample mismatch set | tt, 40 mismatch samples | >= 20 | 47.2 | 49.4 | 51.7 | mV | tt sample 14 | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `step_out_overshoot` | Overshoot of v(outp, outn) on a 10 uA, 30 ps photocurrent step | all corners | <= 15 | 8.23 | 10.1 | 13.1 | % | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `step_out_ringing` | Second peak of v(outp, outn) past its final value on the same step | all corners | <= 3 | 0.279 | 0.403 | 0.832 | % | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `step_in_ringing` | Second peak of v(IN) past its final value on the same step | all corners | <= 10 | 1.12 | 2.58 | 8.17 | % | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `loop_pm` | Cancellation loop phase margin at 0 and 200 uA of DC photocurrent | all corners, ipd_dc = 0 | >= 60 | 88.8 | 92.3 | 92.8 | deg | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `loop_pm` | Cancellation loop phase margin at 0 and 200 uA of DC photocurrent | all corners, ipd_dc = 200u | >= 60 | 84.6 | 88.6 | 92.9 | deg | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `loop_flow` | Low cut-off at 0 and 200 uA of DC photocurrent | all corners, ipd_dc = 0 | <= 1 | 0.236 | 0.328 | 0.432 | MHz | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `loop_flow` | Low cut-off at 0 and 200 uA of DC photocurrent | all corners, ipd_dc = 200u | <= 1 | 0.287 | 0.485 | 0.633 | MHz | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `offset` | Buffer output offset, differential, untrimmed, mean +- 3 sigma | tt, mean +- 3 sigma of 40 samples | -10 to 10 | -4.28 | not run | 4.60 | mV | tt, mean + 3 sigma | met | extracted receiver | `signoff run signoff/hairo.toml` |
 | `power` | Supply power, no light | tt | <= 5 | 3.62 | 3.62 | 3.62 | mW | tt | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `model_bw` | Model bandwidth against the transistors with the extracted core, magnitude of the error | all corners | <= 10 | 0.689 | 0.755 | 1.20 | % | ff_cold | met | model | `signoff run signoff/hairo.toml` |
-| `supply_rejection` | Worst rejection of a small signal on vdd at v(outp, outn) from 10 MHz to 5 GHz, no light | all corners | >= 20 | 22.6 | 29.7 | 32.0 | dB | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `postamp_bw` | Post-amplifier bandwidth from the input stage outputs to the buffer inputs | all corners | >= 6 | 7.51 | 8.32 | 8.80 | GHz | ss_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `bw_light` | -3 dB bandwidth under 200 uA of DC light, the top of the range at which the cancellation loop is judged | all corners, ipd_dc = 200u | >= 3 | 3.14 | 3.64 | 4.02 | GHz | ss_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `loop_filter` | Sense filter pole over the cancellation loop crossover, lowest where rhigh is highest (ss_cold) | all corners, ipd_dc = 0 | >= 5 | 15.7 | 38.9 | 82.0 | - | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `loop_filter` | Sense filter pole over the cancellation loop crossover, lowest where rhigh is highest (ss_cold) | all corners, ipd_dc = 200u | >= 5 | 9.70 | 22.4 | 47.2 | - | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `powerup_settled` | Largest \|v(outp, outn)\| from 6 us to the end of the 20 us power-up run, under DC light | all corners, ipd_dc = 0 | <= 10 | 0.190 | 0.366 | 1.17 | mV | ss_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `powerup_settled` | Largest \|v(outp, outn)\| from 6 us to the end of the 20 us power-up run, under DC light | all corners, ipd_dc = 200u | <= 10 | 0.295 | 0.417 | 2.11 | mV | ss_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `model_bw` | Model bandwidth against the transistors with the extracted core, magnitude of the error | all corners | <= 10 | 0.581 | 0.681 | 1.11 | % | ff_cold | met | model | `signoff run signoff/hairo.toml` |
+| `supply_rejection` | Worst rejection of a small signal on vdd at v(outp, outn) from 10 MHz to 5 GHz, no light | all corners | >= 20 | 22.8 | 29.4 | 31.7 | dB | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `off_current` | Supply current into vdd with pd high and no light, the reference not counted | all corners, ipd_dc = 0 | 0 to 5 | 0.000689 | 0.0747 | 3.63 | uA | ss_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `off_light_current` | Supply current into vdd with pd high under 1 mA of DC light, the reference not counted | all corners, ipd_dc = 1m | 0 to 5 | 0.000681 | 0.0739 | 3.58 | uA | ss_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `off_light_headroom` | Highest node of the receiver under vdd with pd high under 1 mA of DC light | all corners, ipd_dc = 1m | >= 0 | 8e-07 | 1.1e-05 | 6.74e-05 | mV | ss_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `off_output` | \|v(outp, outn)\| with pd high, no light | all corners, ipd_dc = 0 | <= 10 | 1.06e-08 | 1.63e-08 | 1.78e-07 | mV | ff_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `wake` | Time from the falling edge of pd to the latest of: v(outp, outn) within 10 mV, supply current within 5% of its settled value, ctl 100 mV or more from either rail | all corners, ipd_dc = 0 | 0 to 2 | 0.428 | 0.749 | 1.18 | us | ff_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `wake` | Time from the falling edge of pd to the latest of: v(outp, outn) within 10 mV, supply current within 5% of its settled value, ctl 100 mV or more from either rail | all corners, ipd_dc = 200u | 0 to 2 | 1.06 | 1.06 | 1.69 | us | ss_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `off_time` | Time from the rising edge of pd until the supply current stays under 5 uA | all corners, ipd_dc = 0 | 0 to 1 | 0.0261 | 0.0261 | 0.0514 | us | tt | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `off_time` | Time from the rising edge of pd until the supply current stays under 5 uA | all corners, ipd_dc = 200u | 0 to 1 | 0.0259 | 0.0260 | 0.0514 | us | ss_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `burst_eye` | Vertical eye of a 5 Gb/s PRBS7 burst of 100 uA pp that starts 2 us after pd falls | all corners, ipd_dc = 0 | >= 20 | 42.2 | 49.4 | 63.0 | mV | ff_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `burst_eye` | Vertical eye of a 5 Gb/s PRBS7 burst of 100 uA pp that starts 2 us after pd falls | all corners, ipd_dc = 200u | >= 20 | 42.1 | 49.2 | 62.8 | mV | ff_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `postamp_bw` | Post-amplifier bandwidth from the input stage outputs to the buffer inputs | all corners | >= 6 | 7.49 | 8.30 | 8.78 | GHz | ss_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `bw_light` | -3 dB bandwidth under 200 uA of DC light, the top of the range at which the cancellation loop is judged | all corners, ipd_dc = 200u | >= 3 | 3.12 | 3.60 | 3.97 | GHz | ss_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `loop_filter` | Sense filter pole over the cancellation loop crossover, lowest where rhigh is highest (ss_cold) | all corners, ipd_dc = 0 | >= 5 | 10.3 | 24.9 | 54.1 | - | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `loop_filter` | Sense filter pole over the cancellation loop crossover, lowest where rhigh is highest (ss_cold) | all corners, ipd_dc = 200u | >= 5 | 6.48 | 14.4 | 30.6 | - | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `powerup_settled` | Largest \|v(outp, outn)\| from 6 us to the end of the 20 us power-up run, under DC light | all corners, ipd_dc = 0 | <= 10 | 0.0220 | 0.156 | 0.426 | mV | ss_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `powerup_settled` | Largest \|v(outp, outn)\| from 6 us to the end of the 20 us power-up run, under DC light | all corners, ipd_dc = 200u | <= 10 | 0.141 | 0.279 | 0.838 | mV | ss_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
 | `powerup_ctl_rail` | Cancellation OTA output (ctl) at the end of the power-up run, distance to the nearer rail | all corners, ipd_dc = 0 | >= 100 | 375 | 448 | 519 | mV | ff_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `powerup_ctl_rail` | Cancellation OTA output (ctl) at the end of the power-up run, distance to the nearer rail | all corners, ipd_dc = 200u | >= 100 | 272 | 492 | 657 | mV | ss_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
-| `model_zt` | Transimpedance at 100 MHz of the Verilog-A model fitted at the corner | all corners | >= 50 | 52.7 | 54.2 | 56.4 | dBOhm | ff_hot | met | model | `signoff run signoff/hairo.toml` |
-| `model_bandwidth` | -3 dB bandwidth of the Verilog-A model fitted at the corner | all corners | >= 3 | 3.20 | 3.62 | 3.98 | GHz | ss_hot | met | model | `signoff run signoff/hairo.toml` |
-| `m2_saturated` | V_DS - V_dsat of the level shifter M2, which a supply-referred V(IN) would squeeze at 1.32 V | all corners | >= 50 | 156 | 223 | 276 | mV | ff_hot | met | schematic | `signoff run signoff/hairo_op.toml` |
-| `m4_saturated` | V_DS - V_dsat of the input sink M4 | all corners | >= 0 | 35.8 | 180 | 324 | mV | ss_cold | met | schematic | `signoff run signoff/hairo_op.toml` |
+| `powerup_ctl_rail` | Cancellation OTA output (ctl) at the end of the power-up run, distance to the nearer rail | all corners, ipd_dc = 200u | >= 100 | 271 | 492 | 657 | mV | ss_hot | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `model_zt` | Transimpedance at 100 MHz of the Verilog-A model fitted at the corner | all corners | >= 50 | 52.7 | 54.2 | 56.3 | dBOhm | ff_hot | met | model | `signoff run signoff/hairo.toml` |
+| `model_bandwidth` | -3 dB bandwidth of the Verilog-A model fitted at the corner | all corners | >= 3 | 3.17 | 3.59 | 3.94 | GHz | ss_hot | met | model | `signoff run signoff/hairo.toml` |
+| `m2_saturated` | V_DS - V_dsat of the level shifter M2, which a supply-referred V(IN) would squeeze at 1.32 V | all corners | >= 50 | 157 | 225 | 278 | mV | ff_hot | met | schematic | `signoff run signoff/hairo_op.toml` |
+| `m4_saturated` | V_DS - V_dsat of the input sink M4 | all corners | >= 0 | 34.9 | 180 | 324 | mV | ss_cold | met | schematic | `signoff run signoff/hairo_op.toml` |
 | `booster_current` | Booster current I(M3), budgeted at 150 uA, which a VB2 fighting the booster would raise | all corners | <= 250 | 137 | 170 | 212 | uA | ff_hot | met | schematic | `signoff run signoff/hairo_op.toml` |
 | `postamp_tail_saturated` | V_DS - V_dsat of the post-amplifier tail | all corners | >= 0 | 26.9 | 181 | 315 | mV | ss_hot | met | schematic | `signoff run signoff/hairo_op.toml` |
 | `buffer_sink_saturated` | V_DS - V_dsat of the buffer sinks | all corners | >= 0 | 59.4 | 213 | 340 | mV | ss_hot | met | schematic | `signoff run signoff/hairo_op.toml` |
-| `buffer_bw` | Buffer bandwidth from the post-amplifier outputs into the 50 fF loads, the drawn buffer alone | all corners | >= 5.3 | 5.49 | 6.35 | 7.13 | GHz | ss_hot | met | extracted buffer | `signoff run signoff/obuf.toml` |
-| `postamp_bw` | Post-amplifier bandwidth from the input stage outputs to the buffer inputs, the drawn post-amplifier alone | all corners | >= 6 | 8.09 | 8.94 | 9.44 | GHz | ss_hot | met | extracted post-amplifier | `signoff run signoff/postamp.toml` |
-| `core_bw` | -3 dB bandwidth of the drawn core alone, photodiode current to v(outa, outr), loaded by the post-amplifier's input | all corners | >= 3 | 3.62 | 4.06 | 4.36 | GHz | ss_hot | met | extracted core | `signoff run signoff/tia_core.toml` |
+| `buffer_bw` | Buffer bandwidth from the post-amplifier outputs into the 50 fF loads, the drawn buffer alone | all corners | >= 5.3 | 5.44 | 6.30 | 7.08 | GHz | ss_hot | met | extracted buffer | `signoff run signoff/obuf.toml` |
+| `postamp_bw` | Post-amplifier bandwidth from the input stage outputs to the buffer inputs, the drawn post-amplifier alone | all corners | >= 6 | 8.09 | 8.94 | 9.43 | GHz | ss_hot | met | extracted post-amplifier | `signoff run signoff/postamp.toml` |
+| `core_bw` | -3 dB bandwidth of the drawn core alone, photodiode current to v(outa, outr), loaded by the post-amplifier's input | all corners | >= 3 | 3.56 | 3.99 | 4.29 | GHz | ss_hot | met | extracted core | `signoff run signoff/tia_core.toml` |
 
 Other open items, from `signoff/pending`:
 
 | Item | Reason |
 |---|---|
-| `bw_margin` | 3.23 GHz at ss_hot with every block drawn (row bw, limit 3 GHz, met) against the 3.4 GHz aimed for the drawn receiver; three recorded attempts (2.94 GHz as drawn, 3.36 GHz by resizing at a cost of 4 dB of Zt, 3.23 GHz with the degenerated post-amplifier, 3.33 GHz with larger MIMs but 15.5% step overshoot at ff_cold) in doc/failures/drawn_receiver_bandwidth.rst |
-| `bw_stretch` | stretch row, printed and not gating: 3.23 GHz at ss_hot with every block drawn against 4 GHz |
-| `noise_stretch` | stretch row, printed and not gating: 1.63 uA rms at ff_hot with every block drawn against 1.5 uA, lost to the post-amplifier's degeneration (1.42 uA before it) |
+| `bw_margin` | 3.20 GHz at ss_hot with every block drawn and the power-down devices in, 3.23 GHz before them (row bw, limit 3 GHz, met), against the 3.4 GHz aimed for the drawn receiver; three recorded attempts (2.94 GHz as drawn, 3.36 GHz by resizing at a cost of 4 dB of Zt, 3.23 GHz with the degenerated post-amplifier, 3.33 GHz with larger MIMs but 15.5% step overshoot at ff_cold) in doc/failures/drawn_receiver_bandwidth.rst |
+| `bw_stretch` | stretch row, printed and not gating: 3.20 GHz at ss_hot with every block drawn against 4 GHz |
+| `noise_stretch` | stretch row, printed and not gating: 1.64 uA rms at ff_hot with every block drawn against 1.5 uA, lost to the post-amplifier's degeneration (1.42 uA before it) |
+| `light_1ma_wake` | at 1 mA of DC light the falling edge of pd lets v(iin) rise to 4.16 V (ss_hot, schematic) for 1.0 us, until the loop's sink takes the light from M4, which carries only its bias; the receiver recovers within 2.3 us of the light returning to 200 uA (make light-wake, doc/runs/light_wake.txt). A path for the light that engages only above the input's working level would add its capacitance at IN |
+| `off_current_aim` | aim, not gating: 1 uA off; ff_hot gives 3.63 uA (row off_current, limit 5 uA, met), mostly the leakage of the post-amplifier's tail devices at 85 C |
+| `wake_aim` | aim, not gating: 1 us; ss_hot under 200 uA gives 1.69 us (row wake, limit 2 us, met), set by the cancellation loop's settling |
 
 ## Performance curves
 
@@ -238,22 +252,52 @@ because the loop's response is not first order.
 
 ## Area and power by block
 
-Every block is drawn. Each area is the LVS figure of `signoff run signoff/BLOCK.toml` and the wiring capacitance
+Every block is drawn, with its power-down devices. Each area is the LVS figure of `signoff run signoff/BLOCK.toml` and the wiring capacitance
 its extraction's. Power is from `make block-power` at tt, 1.2 V, with no light (extracted receiver); the
 cancellation sinks take their current from the input stage and are counted there.
 
 | Block | Area (um2) | Wiring extracted (fF) | Current (uA) | Power (mW) |
 |---|---|---|---|---|
-| `tia_core` | 5847.6 | 333.2 | 1424 | 1.709 |
+| `tia_core` | 6800.5 | 428.1 | 1424 | 1.709 |
 | `postamp` | 1313.3 | 102.6 | 807 | 0.968 |
-| `obuf` | 454.0 | 31.2 | 583 | 0.700 |
-| `bias` | 1451.5 | 123.5 | 81 | 0.097 |
-| `dcoc` | 6797.2 | 192.2 | 23 | 0.028 |
+| `obuf` | 496.7 | 37.2 | 583 | 0.700 |
+| `bias` | 1639.7 | 152.3 | 81 | 0.097 |
+| `dcoc` | 6088.4 | 187.2 | 23 | 0.028 |
 | reference input (bench source) | | | 100 | 0.120 |
-| total | 15863.6 (blocks alone) | | 3018 | 3.622 |
+| total | 16338.6 (blocks alone) | | 3018 | 3.621 |
 
 The blocks are not assembled into one cell; the floorplan in the README places them to scale and sizes the wires
 between them.
+
+## Power-down
+
+With `pd` high every bias branch is cut and the 100 uA reference is sunk to `vss` inside the bias. Headers over the
+input stage's booster loads open and Y and VB2 are pulled to `vss`, so the input devices are off, and a clamp at
+each stage's input gives the photocurrent a path to `vss`. The outputs are pulled to `vdd`, the cancellation OTA's
+first stage and `ctl` to `vss`. The figures below are from `signoff run signoff/hairo.toml` (extracted receiver);
+the supply current does not count the reference.
+
+| Corner | Current off, no light (uA) | Current off, 1 mA of light (uA) | Wake, 0 uA (us) | Wake, 200 uA (us) | Burst eye, 0 / 200 uA (mV) | Going off (ns) |
+|---|---|---|---|---|---|---|
+| tt | 0.075 | 0.074 | 0.75 | 1.06 | 49.4 / 49.2 | 26 |
+| ss_cold | 0.0007 | 0.0007 | 1.17 | 1.26 | 56.4 / 55.7 | 26 |
+| ss_hot | 0.19 | 0.19 | 0.88 | 1.69 | 52.5 / 51.4 | 29 |
+| ff_cold | 0.041 | 0.041 | 1.18 | 1.24 | 63.0 / 62.8 | 28 |
+| ff_hot | 3.63 | 3.58 | 0.43 | 1.19 | 42.2 / 42.1 | 51 |
+
+The wake time runs from the falling edge of `pd` to the latest of three events: v(outp, outn) within 10 mV of zero
+for good, the supply current within 5% of its settled value, and `ctl` at least 100 mV from either rail. The burst
+is a 5 Gb/s PRBS7 of 100 uA peak-to-peak starting 2 us after the edge. Going off is the time from the rising edge
+until the supply current stays under 5 uA.
+
+![Wake-up](wake.png)
+
+v(outp, outn) and the supply current from the falling edge of `pd` under 200 uA of DC light at every corner,
+extracted receiver, from `signoff sim signoff/hairo.toml wake --corner CORNER -j 2`.
+
+Under 1 mA of DC light, beyond the cancellation range, the receiver wakes but cannot null its output, and for about
+1 us after the edge the input rises above `vdd` until the loop's sink takes the light (schematic, `make
+light-wake`). It recovers once the light returns into the range.
 
 ## Departures from the specification
 
