@@ -105,9 +105,9 @@ against the run's own final value, so a receiver that starts in a wrong state fa
 (100 fF and 20 Ohm) has no junction of its own: with light and no supply the input node rises above the supply
 until the sinks turn on during the ramp, where a real photodiode would clamp it at its forward voltage.
 
-The whole of `.ci/run` on a fresh clone, with an empty HOME, took 13 min 25 s of wall time on 8 cores (94 min of
-CPU), three short single-thread simulations sharing the machine at its start; in it the rows of `signoff run
-signoff/hairo.toml` took 693 s and its three faults 53 s. One run of the `burst` bench (ss_hot, 200 uA, extracted
+The whole of `.ci/run` on a fresh clone, with an empty HOME, took 11 min 40 s of wall time on 8 cores (82 min of
+CPU), with nothing else running; in it the rows of `signoff run signoff/hairo.toml` took 600 s and its three faults
+48 s. One run of the `burst` bench (ss_hot, 200 uA, extracted
 receiver) takes 86 s on one thread. Each configuration ends `SIGNOFF PASS`, and the lock check passes.
 The figures above and the datasheet's table come from `make check` in the working tree, whose values that run
 repeats.
