@@ -256,8 +256,7 @@ or from the model or the schematic where the row says so. Each comes from the ru
        (``tests/faults/reference_sink_gate_on_vss.patch``). With pd high the reference then still flows into the
        bias, whose NMOS mirrors draw their legs from the pulled-up PMOS cascode gate and the loop's bias line; with
        pd low the receiver works as built, so only the power-down rows see it.
-     - ``signoff run`` faults: caught by ``off_current`` (30.6 uA at tt, at most 5 uA, ``signoff sim`` of the ``off``
-       bench on a patched copy).
+     - ``signoff run`` faults: caught by ``off_current`` at every corner (30.4 to 34.6 uA, at most 5 uA).
    * - 29
      - The burst eye's run is too long for CI at the eye bench's step: 2 us of wake at a 2 ps step is about a
        million points a corner.

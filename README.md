@@ -105,9 +105,9 @@ against the run's own final value, so a receiver that starts in a wrong state fa
 (100 fF and 20 Ohm) has no junction of its own: with light and no supply the input node rises above the supply
 until the sinks turn on during the ramp, where a real photodiode would clamp it at its forward voltage.
 
-The whole of `.ci/run` on a fresh clone, with an empty HOME, took 11 min 40 s of wall time on 8 cores (82 min of
-CPU), with nothing else running; in it the rows of `signoff run signoff/hairo.toml` took 600 s and its three faults
-48 s. One run of the `burst` bench (ss_hot, 200 uA, extracted
+The whole of `.ci/run` on a fresh clone, with an empty HOME, took 11 min 4 s of wall time on 8 cores (77 min of
+CPU), with nothing else running; in it the rows of `signoff run signoff/hairo.toml` took 567 s and its three faults
+45 s. One run of the `burst` bench (ss_hot, 200 uA, extracted
 receiver) takes 86 s on one thread. Each configuration ends `SIGNOFF PASS`, and the lock check passes.
 The figures above and the datasheet's table come from `make check` in the working tree, whose values that run
 repeats.
@@ -152,7 +152,8 @@ All figures are from `signoff run signoff/hairo.toml` (extracted receiver), rows
 and `off_time` (at most 1 us). While off under 1 mA of light every node of the receiver stays under `vdd` (row
 `off_light_headroom`) with the input under 0.1 V, and |v(outp, outn)| is under a microvolt (row `off_output`). The
 wake time is the latest of three: v(outp, outn) within 10 mV, the supply current within 5% of the operating point
-with `pd` low, and `ctl` at least 100 mV from either rail; the loop's settling sets it. The burst is the eye bench's
+with `pd` low, and `ctl` at least 100 mV from either rail; the output's settling through the loop sets it under 200 uA at most
+corners, the slower rise of the supply current in the other cases. The burst is the eye bench's
 PRBS7, 100 uA peak-to-peak from 2 us after the edge; its bench steps at up to 2 ns through the wake and at 10 ps
 breakpoints over the pattern. The aims of 1 uA off (3.6 uA at ff_hot, the post-amplifier tails' leakage at 85 C)
 and 1 us of wake (1.69 us at ss_hot, 200 uA) are not reached and stand in `signoff/pending`.
@@ -163,15 +164,16 @@ no junction) until the loop's sink takes the light from M4. This stands open in 
 `light_1ma_wake`. Once the light returns to 200 uA the receiver recovers (`make light-wake`,
 `doc/runs/light_wake.txt`).
 
-What the mode costs the other rows, from the same run against the one before it (`signoff run
-signoff/hairo.toml` at the previous commit, every block drawn): the bandwidth at ss_hot 3.20 GHz against 3.23, under
+What the mode costs the other rows, from the same run against `signoff run signoff/hairo.toml` at commit
+c0c37d2 (every block drawn, no power-down): the bandwidth at ss_hot 3.20 GHz against 3.23, under
 200 uA of light 3.12 against 3.14, the noise at ff_hot 1.64 against 1.63 uA rms, the offset -4.3 to 4.6 mV against
--4.6 to 5.5 mV, and the power at tt 3.621 against 3.622 mW. The clamps' drains on IN and INR and the headers' wiring
-cost the bandwidth; the drawn core alone gives 3.57 GHz at ss_hot (`signoff run signoff/tia_core.toml`).
+-4.6 to 5.5 mV, and the power at tt 3.621 against 3.622 mW. The clamps' drains add to the input nets (IN 30.2 against
+27.8 fF of wiring in the extraction), and the drawn core alone gives 3.56 GHz at ss_hot against 3.62 (`signoff run
+signoff/tia_core.toml`).
 
 The planted fault `tests/faults/reference_sink_gate_on_vss.patch` draws the reference sink's gate on `vss` in the
 bias cell and its layout, so the reference still flows into the bias while off; the row `off_current` catches it
-(30.6 uA at tt). The model (`model/hairo_rx.va`) has the same `pd` port: its supply current, outputs, input clamp and
+at every corner (30.4 to 34.6 uA, `signoff run signoff/hairo.toml` faults). The model (`model/hairo_rx.va`) has the same `pd` port: its supply current, outputs, input clamp and
 reference input follow `pd` through a smooth step at half the supply, fitted from operating points of the blocks
 with `pd` high; its wake-up transient is not modelled.
 
