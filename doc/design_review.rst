@@ -265,3 +265,10 @@ or from the model or the schematic where the row says so. Each comes from the ru
        breakpoint every 10 ps over the pattern (``benches/burst_prbs7.inc``, written by ``make prbs``), so the
        pattern's 30 ps edges are resolved there.
      - One burst run timed; the whole CI time in the README.
+
+Three lesser findings of the power-down review are handled as follows. Every bench drives ``pd`` from the corner's
+own ``vdd`` through 1 kOhm (``benches/off.sp``, ``benches/wake.sp``, ``benches/burst.sp``). Every power-down row has
+a lower bound of zero beside its limit, so a negative current or time fails, and a wake never reached counts as the
+whole 3 us that ``pd`` stays low (``tests/test_wake.py``). The loop has no separate fast-acquire mode: it wakes with
+its one smaller Miller capacitor (``doc/failures/wake_loop_settling.rst``), whose phase margin the locked row
+``loop_pm`` judges at every corner at 0 and 200 uA (84.6 degrees at worst).

@@ -48,6 +48,24 @@ def read_columns(path, *names):
     return [column(table, name, path) for name in names]
 
 
+def read_single_row(path, *names):
+    """The named values of a wrdata file of one row, as an operating point writes it."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasurementError(str(error)) from None
+    if len(lines) != 2 or len(lines[1]) != len(lines[0]):
+        raise MeasurementError(f"{path}: not one row of data under its header")
+    header = lines[0]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
+    try:
+        return [float(lines[1][header.index(name)]) for name in names]
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
 def run_folder(argv):
     """The folder holding a run's tables: the first argument, else $SIGNOFF_DIR."""
     if len(argv) > 1:

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from hairo.table import MeasurementError, main_wrapper, read_columns
+from hairo.table import MeasurementError, main_wrapper, read_columns, read_single_row
 
 OUTPUT_BOUND = 10e-3
 CURRENT_SHARE = 0.05
@@ -46,24 +46,10 @@ def settled_after(time, good, begin, end):
     return 0.0 if len(bad) == 0 else float(inside[bad[-1] + 1] - begin)
 
 
-def settled_current(path):
-    """The supply current of the operating point with pd low, the one row of a wrdata file."""
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasurementError(str(error)) from None
-    if len(lines) != 2 or lines[0][-1] != "settled" or len(lines[1]) != len(lines[0]):
-        raise MeasurementError(f"{path}: not one row of the settled current")
-    try:
-        return float(lines[1][-1])
-    except ValueError:
-        raise MeasurementError(f"{path}: unparsed value {lines[1][-1]!r}") from None
-
-
 def measure(folder):
     time, vout, ctl, current, host, supply, node = read_columns(
         folder / "wake.dat", "time", "vout", "ctl", "current", "host", "rail", "input")
-    on_current = settled_current(folder / "settled.dat")
+    (on_current,) = read_single_row(folder / "settled.dat", "settled")
     if len(time) < 2 or np.any(np.diff(time) < 0):
         raise MeasurementError("waveform is too short or time runs backwards")
     if on_current <= 0:

@@ -12,7 +12,7 @@ import numpy as np
 from hairo import ac, noise
 from hairo.loop import low_cutoff
 from hairo.power import mean_over_tail
-from hairo.table import MeasurementError, column, read_table, report
+from hairo.table import MeasurementError, column, read_single_row, read_table, report
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "hairo_rx.va"
@@ -373,22 +373,10 @@ def read_blocks(folder):
     }
 
 
-def single_row(path, *names):
-    """The named values of a one-row wrdata file, written by an operating point."""
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-        header, values = lines[0], [float(value) for value in lines[1]]
-        if len(lines) != 2 or len(values) != len(header):
-            raise ValueError("not one row")
-        return [values[header.index(name)] for name in names]
-    except (OSError, IndexError, ValueError) as error:
-        raise MeasurementError(f"{path}: {error}") from None
-
-
 def read_power_down(folder):
     """Supply current, reference input and input clamp of the chain with pd high, the clamp under 1 mA of light."""
-    supply, reference = single_row(folder / "off.dat", "supply_off", "iref_off")
-    (clamp,) = single_row(folder / "clamp.dat", "clamp")
+    supply, reference = read_single_row(folder / "off.dat", "supply_off", "iref_off")
+    (clamp,) = read_single_row(folder / "clamp.dat", "clamp")
     if reference <= 0 or clamp <= 0:
         raise MeasurementError("with pd high the reference or the input sits at or under ground")
     return {"idd_off": max(supply, 0.0), "rclamp": clamp / CLAMP_CURRENT, "rref_off": reference / REFERENCE_CURRENT}
