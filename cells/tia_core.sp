@@ -1,4 +1,4 @@
-.subckt tia_stage in out vb2 vb3 vb4 pd cg vdd vss
+.subckt tia_stage in out vb2 vb3 vb4 pd cg pg vdd vss
 
 * common-gate input and load
 xm1 out y in vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; vgs under 0.7 V at ss_cold, small drain cap
@@ -22,13 +22,16 @@ xr4 s4 vss vss rppd w=4u l=3.905u ; 271 ohm, 0.12 V degeneration
 * power-down
 xoy y pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds m1's gate at vss
 xclamp in cg vss vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.64p ad=2.28p ps=16.32u pd=13.68u ; 1 mA of light when off under 0.3 V at ss_hot
+* Waking under light beyond the loop's range, the input would charge above vdd once the clamp lets go. The detector
+* conducts as in nears pg plus a threshold, just under vdd, and holds the clamp's gate up against xcdn.
+xdet in pg cg vdd sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u ; eight xp1 fingers, off by 0.4 V or more in operation, in on the inner strips
 
 .ends tia_stage
 
 .subckt tia_core in inr outa outr ib pd vdd vss
 
-xmain in outa vb2 vb3 ib pd cg vdd vss tia_stage
-xdummy inr outr vb2 vb3 ib pd cg vdd vss tia_stage
+xmain in outa vb2 vb3 ib pd cg pg vdd vss tia_stage
+xdummy inr outr vb2 vb3 ib pd cg pg vdd vss tia_stage
 
 * photodiode copy
 xcpd inr vss cap_cmim w=8.165u l=8.165u ; 100 fF
@@ -60,6 +63,6 @@ xovb3 vb3 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xcinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
 xcinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; inverter
 xcup cg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; charges cg in 1 ns
-xcdn cg ib vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; discharges cg once ib is up, holds it at vss while on
+xcdn cg ib vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; discharges cg once ib is up, holds it at vss while on, 8 um long so that xdet wins below vdd
 
 .ends tia_core

@@ -74,6 +74,7 @@ def measure(folder):
         "on_ma": on_current * 1e3,
         "off_us": (float(time[-1]) - rise if off is None else off) * 1e6,
         "input_max_v": float(np.max(node[after])),
+        "input_headroom_mv": float(np.min(supply[after] - node[after])) * 1e3,
     }
     for name, value in times.items():
         figures[f"{name}_us"] = (window if value is None else value) * 1e6

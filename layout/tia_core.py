@@ -365,7 +365,7 @@ class Row:
     of the spaces between neighbours in that order.
     """
 
-    def __init__(self, units, gates_below=True, mirror=True, gap=UNIT_GAP):
+    def __init__(self, units, gates_below=True, mirror=True, gap=UNIT_GAP, left=None):
         self.gates_below = gates_below
         self.finger_width = max(unit.finger_width for unit in units)
         self.margin_below = 0.48 if gates_below else 0.18
@@ -383,7 +383,8 @@ class Row:
             self.width = -2 * x
         else:
             self.width = sum(unit.width for unit in units) + sum(gaps)
-            x = -self.width / 2
+            x = -self.width / 2 if left is None else left
+            self.left = x
             for unit, space in zip(units, gaps + [0.0]):
                 self.places.append((unit, x))
                 x += unit.width + space
@@ -436,6 +437,8 @@ class Row:
 
     @property
     def span(self):
+        if hasattr(self, "left"):
+            return (self.left, self.left + self.width)
         return (-self.width / 2, self.width / 2)
 
 
@@ -633,17 +636,20 @@ def build():
 
     # bias rows above the stages
     top = Channel("top", symmetric=False)
-    # the clamp gate's inverter and its pull-up beside the mirror, on the same well
-    pmos_row = Row([pmos(5, 1.0, "vb3", "pg", "vdd", length=0.5), pmos(8, 1.0, "pg", "pg", "vdd", length=0.5),
-                    pmos(1, 1.0, "pdb", "pd", "vdd"), pmos(1, 1.0, "cg", "pdb", "vdd")],
-                   mirror=False, gap=[2.4, 1.2, 0.6])
+    # the clamp gate's inverter and its pull-up beside the mirror, on the same well, and the two stages' input
+    # detectors at the row's ends, equally far from the centre
+    detector = pmos(8, 1.0, "in", "pg", "cg", length=0.5)
+    pmos_row = Row([detector, pmos(5, 1.0, "vb3", "pg", "vdd", length=0.5), pmos(8, 1.0, "pg", "pg", "vdd", length=0.5),
+                    pmos(1, 1.0, "pdb", "pd", "vdd"), pmos(1, 1.0, "cg", "pdb", "vdd"), detector.renamed()],
+                   mirror=False, gap=[1.2, 2.4, 1.2, 0.6, 1.2])
     mirror_channel = Channel("mirror", symmetric=False)
     # the bias pull-downs, the clamp gate's inverter and its pull-down at the right end, under their pmos
+    # the row keeps its left edge where the pull-down was 1 um long, so the pull-down alone grows to the right
     bias_row = Row([nmos(1, 2.5, "ib", "ib", "sb"), nmos(1, 1.0, "vb3", "vb3", "vss"),
                     nmos(1, 1.0, "vb2", "vb3", "vss", flip=True), nmos(1, 2.5, "pg", "ib", "st", flip=True),
                     nmos(1, 0.5, "vb2", "pd", "vss"), nmos(1, 0.5, "vb3", "pd", "vss"),
-                    nmos(1, 0.5, "pdb", "pd", "vss"), nmos(1, 0.5, "cg", "ib", "vss", length=1.0)],
-                   mirror=False, gap=1.2)
+                    nmos(1, 0.5, "pdb", "pd", "vss"), nmos(1, 0.5, "cg", "ib", "vss", length=8.0)],
+                   mirror=False, gap=1.2, left=-7.875)
     bias_channel = Channel("bias", symmetric=False)
     bias_resistors = ResistorRow(drawing, [Resistor("rppd", 1.0, 5.27, ("sb", "vss"), bends=3, rotation=180),
                                            Resistor("rppd", 1.0, 4.615, ("rtop", "vb2"), bends=3, rotation=180),
@@ -692,7 +698,7 @@ def build():
 
     # taps of the two pmos rows: the mirror's between its two devices, the headers' at the row's ends, 1.1 um out
     # so that their nBuLay keeps 1.5 um from the buried layer grown under the headers (NBL.b)
-    mirror_tap = pmos_row.places[0][1] + pmos_row.places[0][0].width + 0.7
+    mirror_tap = pmos_row.places[1][1] + pmos_row.places[1][0].width + 0.7
     header_left = min(x for _, x in header_row.places)
     header_taps = [header_left - 2.1, -header_left + 1.1]
     # each pin on its tap's inner side, clear of the outer load's head rising beside it
@@ -724,7 +730,7 @@ def build():
 
     # the stage nets' columns between channels, the main stage's left of the centre and the dummy's mirrored
     columns = (column_pair("outa", 9 * SLOT, [c1, c2]) + column_pair("y", 11 * SLOT, [c1, c3], [m2_row])
-               + column_pair("in", 13 * SLOT, [c1, c2, c5]))
+               + column_pair("in", 13 * SLOT, [c1, c2, c5, top]))
 
     # shared nets: vb2 on the centre line, vss beside the rows, the rest outside the booster resistors
     columns.append(Column("vb2", 0.0, [c2, c1, bias_channel, mirror_channel]))
@@ -740,8 +746,8 @@ def build():
     columns.append(Column("pg", pmos_row.span[0] - 0.6, [top, mirror_channel]))
 
     # power-down nets of the bias rows, short columns at their right end
-    inverter_p, inverter_n = pmos_row.places[2][1], bias_row.places[6][1]
-    ends = [x + unit.width for row in (pmos_row, bias_row) for unit, x in row.places[-1:]]
+    inverter_p, inverter_n = pmos_row.places[3][1], bias_row.places[6][1]
+    ends = [x + unit.width for unit, x in (pmos_row.places[-2], bias_row.places[-1])]
     columns += [Column("pdb", inverter_p - 0.6, [top, mirror_channel]),
                 Column("pd", inverter_n - 0.6, [mirror_channel, bias_channel]),
                 Column("cg", max(ends) + 0.6, [top, mirror_channel])]
@@ -751,8 +757,9 @@ def build():
     columns += [Column("pd", -9.3, [c2, header_channel]), Column("pd", 9.3, [c2, header_channel, bias_channel])]
     replica_x = header_row.places[-2][1]
     columns += column_pair("rtop", replica_x + 0.15 + replica.pitch, [bias_channel], [header_row])
-    for net in ("sb", "st"):
-        columns.append(Column(net, head(bias_resistors, net).x, [mirror_channel, bias_channel]))
+    # st's column stands 0.3 um left of its head, clear of the dummy's input column rising to the detector
+    for net, shift in (("sb", 0.0), ("st", -0.3)):
+        columns.append(Column(net, head(bias_resistors, net).x + shift, [mirror_channel, bias_channel]))
 
     # the coupling capacitors' plates: x reaches the bottom plate from c1, g3 the top plate from c4
     for sign in (-1, 1):

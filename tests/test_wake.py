@@ -19,10 +19,10 @@ def settle(start, tau, begin=FALL):
     return np.where(TIME < begin, 0.0, start * np.exp(-(TIME - begin) / tau))
 
 
-def write_run(folder, table_writer, vout, ctl, current, settled=ON):
+def write_run(folder, table_writer, vout, ctl, current, settled=ON, node=None):
     table_writer(folder / "wake.dat", {
         "time": TIME, "vout": vout, "ctl": ctl, "current": current, "host": host(),
-        "input": np.full_like(TIME, 0.4), "rail": np.full_like(TIME, SUPPLY)})
+        "input": np.full_like(TIME, 0.4) if node is None else node, "rail": np.full_like(TIME, SUPPLY)})
     (folder / "settled.dat").write_text(f" vdd settled\n {SUPPLY:.6e} {settled:.9e}\n")
 
 
@@ -59,6 +59,22 @@ def test_a_current_that_never_goes_off_takes_the_whole_window(tmp_path, table_wr
     write_run(tmp_path, table_writer, np.zeros_like(TIME), normal_ctl(), current)
     figures = wake.measure(tmp_path)
     assert figures["off_us"] == pytest.approx((TIME[-1] - RISE) * 1e6, abs=2e-3)
+
+
+def test_input_headroom_is_the_supply_less_the_highest_input_after_the_edge(tmp_path, table_writer):
+    node = np.full_like(TIME, 0.4)
+    node[TIME < FALL] = 2.0
+    node[np.argmin(np.abs(TIME - 1e-6))] = 1.1
+    write_run(tmp_path, table_writer, settle(100e-3, 0.4e-6), normal_ctl(), normal_current(), node=node)
+    figures = wake.measure(tmp_path)
+    assert figures["input_headroom_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["input_max_v"] == pytest.approx(1.1)
+
+
+def test_an_input_over_the_supply_gives_negative_headroom(tmp_path, table_writer):
+    node = np.where(TIME > 0.5e-6, 1.5, 0.4)
+    write_run(tmp_path, table_writer, settle(100e-3, 0.4e-6), normal_ctl(), normal_current(), node=node)
+    assert wake.measure(tmp_path)["input_headroom_mv"] == pytest.approx(-300.0, abs=1e-6)
 
 
 def test_a_pd_that_never_falls_is_an_error(tmp_path, table_writer):
