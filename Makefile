@@ -1,6 +1,9 @@
 PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 SIGNOFF ?= signoff
+# the project's own Python environment: the benches' post scripts run as python3, so it goes first on the path
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # every block script in layout/ draws the cell of its name; kit.py holds their shared primitives
 LAYOUT_TOOLS := layout/kit.py layout/plot.py layout/floorplan.py
 DRAWN := $(basename $(notdir $(filter-out $(LAYOUT_TOOLS),$(wildcard layout/*.py))))
@@ -9,14 +12,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := x_ss_bcs_hot x_ff_hot_low x_ff_bcs_cold_high x_ss_wcs_high
 TYPICAL_BENCHES := ac noise eye power step loop
-PLOT_PYTHON ?= build/venv/bin/python3
+PLOT_PYTHON ?= $(VENV)/bin/python3
 PLOT_RUNS := build/plots/runs
 
 .PHONY: typical check test signoff layout plot floorplan model datasheet design crossings records prbs clean interface \
 	interface-configs light-range output-swing supply-rejection overload-eye block-power input-pmos-load \
 	postamp-pmos-load light-wake
 
-typical:
+typical: $(GDS) $(VENV)/.done
 	@mkdir -p build
 	@for bench in $(TYPICAL_BENCHES); do \
 	    $(SIGNOFF) sim signoff/hairo.toml $$bench --corner tt > build/typical-$$bench.txt 2>&1; status=$$?; \
@@ -25,6 +28,8 @@ typical:
 	done
 
 check: layout test signoff
+
+signoff: $(GDS) $(VENV)/.done
 
 layout: $(GDS)
 
@@ -62,11 +67,16 @@ datasheet: $(GDS)
 	done; \
 	PYTHONPATH=. $(PLOT_PYTHON) doc/plots.py $(PLOT_RUNS) doc --eye $$eyes
 
-test:
+test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest
+	touch $@
+
 # the model fitted at tt and compared with the transistors, its fit left in build/signoff/hairo.sim.model
-model: $(GDS)
+model: $(GDS) $(VENV)/.done
 	$(SIGNOFF) sim signoff/hairo.toml model --corner tt -j 2
 
 signoff:
@@ -78,7 +88,7 @@ signoff:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # design-time runs, recorded in doc/runs
-design:
+design: $(VENV)/.done
 	@mkdir -p doc/runs
 	$(PYTHON) design/record.py doc/runs/tia_m1_gmid.txt design/tia_m1_gmid.sp@ss_cold
 	$(PYTHON) design/record.py doc/runs/tia_op.txt $(foreach corner,$(CORNERS) $(CROSSINGS),design/tia_op.sp@$(corner))
@@ -94,20 +104,23 @@ design:
 	$(PYTHON) design/record.py doc/runs/tia_step.txt $(foreach corner,$(CORNERS),design/tia_step.sp@$(corner))
 
 # each block's shortest bench at the crossings of the specification's ranges
-crossings:
+crossings: $(VENV)/.done
 	@mkdir -p doc/runs
 	$(PYTHON) design/record.py doc/runs/crossings.txt $(foreach corner,$(CROSSINGS),\
 	    benches/op.sp@$(corner) benches/ac.sp@$(corner) benches/step.sp@$(corner) \
 	    benches/loop.sp@$(corner)@ipd_dc=0 benches/loop.sp@$(corner)@ipd_dc=200e-6)
 
 # long records on the model at every corner, written to doc/runs/long_records.txt
-records: $(GDS)
+records: $(GDS) $(VENV)/.done
 	$(PYTHON) design/long_records.py doc/runs/long_records.txt $(CORNERS)
 
 prbs:
 	$(PYTHON) -m hairo.prbs benches/prbs7.inc
 	$(PYTHON) -m hairo.prbs --level-param ipd_pp design/prbs7_level.inc
 	$(PYTHON) -m hairo.prbs --start 2.3e-6 --grid benches/burst_prbs7.inc
+	$(PYTHON) -m hairo.prbs --level-param ipd_pp benches/lrx_prbs7.inc
+	$(PYTHON) -m hairo.prbs --unit-interval 125e-12 benches/lrx_prbs7_8g.inc
+	$(PYTHON) -m hairo.prbs --start 3.3e-6 --grid benches/lrx_burst_prbs7.inc
 
 # interface figures and the two load variants, recorded in doc/runs and never part of make check
 RECORD := $(PYTHON) design/record_sim.py
@@ -119,7 +132,7 @@ VARIANTS := build/design/tia_core_pmos_load.sp build/design/postamp_pmos_load.sp
 
 interface: light-range output-swing supply-rejection overload-eye block-power input-pmos-load postamp-pmos-load light-wake
 
-interface-configs: $(GDS) $(VARIANTS)
+interface-configs: $(GDS) $(VARIANTS) $(VENV)/.done
 	@for config in design/interface.toml design/schematic.toml design/input_pmos_load.toml \
 	    design/postamp_pmos_load.toml design/power_down.toml; do $(SIGNOFF) validate $$config || exit 1; done
 
