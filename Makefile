@@ -193,7 +193,7 @@ postamp-pmos-load: interface-configs
 build/design/tia_core_pmos_load.sp: cells/tia_core.sp design/tia_core_pmos_load.sed
 	@mkdir -p build/design
 	sed -f design/tia_core_pmos_load.sed cells/tia_core.sp > $@
-	test $$(diff cells/tia_core.sp $@ | grep -c '^>') -eq 5
+	test $$(diff cells/tia_core.sp $@ | grep -c '^>') -eq 2
 
 build/design/postamp_pmos_load.sp: cells/postamp.sp design/postamp_pmos_load.sed
 	@mkdir -p build/design
