@@ -12,6 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := x_ss_bcs_hot x_ff_hot_low x_ff_bcs_cold_high x_ss_wcs_high
 TYPICAL_BENCHES := ac noise eye power step loop
+CHAIN_TYPICAL_BENCHES := lrx_ac lrx_eye lrx_power
 PLOT_PYTHON ?= $(VENV)/bin/python3
 PLOT_RUNS := build/plots/runs
 
@@ -21,8 +22,9 @@ PLOT_RUNS := build/plots/runs
 
 typical: $(GDS) $(VENV)/.done
 	@mkdir -p build
-	@for bench in $(TYPICAL_BENCHES); do \
-	    $(SIGNOFF) sim signoff/hairo.toml $$bench --corner tt > build/typical-$$bench.txt 2>&1; status=$$?; \
+	@for run in $(TYPICAL_BENCHES:%=hairo:%) $(CHAIN_TYPICAL_BENCHES:%=hairo_lrx:%); do \
+	    config=$${run%%:*}; bench=$${run#*:}; \
+	    $(SIGNOFF) sim signoff/$$config.toml $$bench --corner tt > build/typical-$$bench.txt 2>&1; status=$$?; \
 	    cat build/typical-$$bench.txt; \
 	    [ $$status -eq 0 ] || exit $$status; \
 	done
@@ -102,6 +104,7 @@ design: $(VENV)/.done
 	grep -q '^xdcoc outn outp ' build/design/hairo_rx_swapped.sp
 	$(PYTHON) design/record.py doc/runs/loop_sign.txt design/loop_sign.sp@tt benches/offset.sp@tt
 	$(PYTHON) design/record.py doc/runs/tia_step.txt $(foreach corner,$(CORNERS),design/tia_step.sp@$(corner))
+	$(PYTHON) design/record.py doc/runs/mos_sweep.txt design/mos_sweep.sp@tt design/mos_sweep.sp@ss_hot
 
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: $(VENV)/.done
