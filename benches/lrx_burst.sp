@@ -32,6 +32,7 @@ set wr_vecnames
 save v(dp) v(dn)
 tran 2n 3.3204u 3.29u 2n
 let vout = v(dp) - v(dn)
-wrdata eye.dat vout
+let cm = (v(dp) + v(dn)) / 2
+wrdata eye.dat vout cm
 .endc
 .end

@@ -12,6 +12,7 @@ set wr_vecnames
 save v(dp) v(dn)
 tran 2p 21n 0 2p
 let vout = v(dp) - v(dn)
-wrdata eye.dat vout
+let cm = (v(dp) + v(dn)) / 2
+wrdata eye.dat vout cm
 .endc
 .end

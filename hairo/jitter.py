@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from hairo.eye import SKIPPED_BITS, read_run, vertical_eye
-from hairo.table import MeasurementError, main_wrapper
+from hairo.table import MeasurementError, main_wrapper, read_columns
 
 PATTERN = Path("benches/lrx_prbs7.inc")
 MINIMUM_CROSSINGS = 8
@@ -72,16 +72,36 @@ def eye_opening(time, voltage, bits, unit_interval, start, longest=LONGEST_DELAY
     return best, best_delay
 
 
+def output_swing(time, voltage, bits, unit_interval, start, delay, skipped=SKIPPED_BITS):
+    """Median of the ones less the median of the zeros, each bit sampled at the eye's delay.
+
+    Negative when the output is inverted. A limited output's medians are its two levels.
+    """
+    bits = np.asarray(bits)
+    sample_times = start + np.arange(len(bits)) * unit_interval + delay
+    usable = (np.arange(len(bits)) >= skipped) & (sample_times <= time[-1])
+    ones, zeros = usable & (bits == 1), usable & (bits == 0)
+    if not ones.any() or not zeros.any():
+        raise MeasurementError("the waveform holds no sampled one and zero")
+    samples = np.interp(sample_times, time, voltage)
+    return float(np.median(samples[ones]) - np.median(samples[zeros]))
+
+
 def measure(folder, pattern=PATTERN):
     time, differential, bits, unit_interval, start = read_run(folder, pattern)
+    (common,) = read_columns(folder / "eye.dat", "cm")
     opening, delay = eye_opening(time, differential, bits, unit_interval, start)
     spread, phase, count = crossing_jitter(time, differential, unit_interval, start)
+    swing = output_swing(time, differential, bits, unit_interval, start, delay)
+    settled = time >= start + SKIPPED_BITS * unit_interval
     return {
         "eye_mv": opening * 1e3,
         "eye_delay_ps": delay * 1e12,
         "jitter_ps": spread * 1e12,
         "crossing_phase_ps": phase * 1e12,
         "crossings": count,
+        "swing_mv": swing * 1e3,
+        "cm_v": float(np.mean(common[settled])),
     }
 
 

@@ -124,20 +124,45 @@ def test_measure_reads_the_pattern_of_its_bench(tmp_path, table_writer):
     assert unit_interval == pytest.approx(125e-12) and start == pytest.approx(START)
     index = transitions(bits)[5]
     time, voltage = received(bits, 30e-12, {index: 6e-12}, unit_interval=unit_interval)
-    table_writer(tmp_path / "eye.dat", {"time": time[::4], "vout": voltage[::4]})
+    table_writer(tmp_path / "eye.dat", {"time": time[::4], "vout": voltage[::4], "cm": np.full_like(time[::4], 0.9)})
     figures = jitter.measure(tmp_path, pattern)
     assert figures["jitter_ps"] == pytest.approx(6.0, abs=0.2)
     assert figures["eye_mv"] == pytest.approx(400.0, abs=1.0)
+    assert figures["swing_mv"] == pytest.approx(400.0, abs=1.0)
+    assert figures["cm_v"] == pytest.approx(0.9)
 
 
 def test_main_takes_the_pattern_and_the_folder(tmp_path, table_writer, capsys):
     bits = prbs.prbs7(100)
     time, voltage = received(bits, 50e-12)
-    table_writer(tmp_path / "eye.dat", {"time": time[::4], "vout": voltage[::4]})
+    table_writer(tmp_path / "eye.dat", {"time": time[::4], "vout": voltage[::4], "cm": np.full_like(time[::4], 0.9)})
     assert jitter.main([str(tmp_path), "--pattern", str(ROOT / "benches" / "lrx_prbs7.inc")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["jitter_ps"]) < 0.1
     assert float(printed["crossings"]) == len(transitions(bits))
+
+
+def test_swing_is_the_distance_between_the_two_levels_and_keeps_its_sign():
+    bits = prbs.prbs7(100)
+    time, voltage = received(bits, 50e-12, amplitude=0.15)
+    _, delay = jitter.eye_opening(time, voltage, bits, UI, START)
+    assert jitter.output_swing(time, voltage, bits, UI, START, delay) == pytest.approx(0.3, abs=1e-6)
+    assert jitter.output_swing(time, -voltage, bits, UI, START, delay) == pytest.approx(-0.3, abs=1e-6)
+
+
+def test_common_mode_is_averaged_after_the_skipped_bits(tmp_path, table_writer):
+    bits = prbs.prbs7(100)
+    time, voltage = received(bits, 50e-12)
+    common = np.where(time < START + jitter.SKIPPED_BITS * UI, 0.2, 1.1)
+    table_writer(tmp_path / "eye.dat", {"time": time, "vout": voltage, "cm": common})
+    assert jitter.measure(tmp_path, ROOT / "benches" / "lrx_prbs7.inc")["cm_v"] == pytest.approx(1.1)
+
+
+def test_a_run_without_its_common_mode_fails(tmp_path, table_writer):
+    time, voltage = received(prbs.prbs7(100), 50e-12)
+    table_writer(tmp_path / "eye.dat", {"time": time, "vout": voltage})
+    with pytest.raises(MeasurementError):
+        jitter.measure(tmp_path, ROOT / "benches" / "lrx_prbs7.inc")
 
 
 def test_missing_waveform_fails(tmp_path):

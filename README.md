@@ -2,8 +2,21 @@
 
 HAIRO is an inductorless optical receiver front end for short-reach optical links, on IHP SG13G2 with the 1.2 V
 `sg13_lv` MOS devices only. It turns a photodiode current into a differential voltage with 52.7 to 56.4 dBOhm of
-transimpedance and 3.20 to 3.98 GHz of bandwidth (every block drawn and extracted, see the results below) from one supply of 1.08 to
+transimpedance and 3.18 to 3.95 GHz of bandwidth (every block drawn and extracted, see the results below) from one supply of 1.08 to
 1.32 V, over -20 to 85 C.
+
+## Quick start
+
+On a machine with ngspice, OpenVAF, `signoff`, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with KLayout's
+module in `$PYTHON_EXE`, from a fresh clone:
+
+```
+make test       # sets up build/venv (NumPy, pytest) and runs the pytest cases
+make typical    # draws the blocks, then runs the receiver and the limiting receiver at tt
+```
+
+Each target builds what it needs first: `build/venv` with NumPy and pytest, and the GDS of every drawn block in
+`build/gds`. `make check` runs the whole sign-off as CI does.
 
 The input stage is a common-gate feedforward transimpedance amplifier. A level-shifting NMOS (M2) senses the input
 as a common-gate device and feeds a common-source booster (M3) that drives the gate of the common-gate input device
@@ -38,36 +51,37 @@ gave the figure.
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
 | Transimpedance at 100 MHz | >= 50 dBOhm | 52.7 dBOhm | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
-| -3 dB bandwidth | >= 3 GHz (stretch 4) | 3.20 GHz | ss_hot | extracted receiver | `signoff run signoff/hairo.toml` |
-| Peaking | <= 1.5 dB | 0.35 dB | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
-| Input-referred noise, 10 MHz to 5 GHz | <= 2 uA rms (stretch 1.5) | 1.64 uA rms | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
-| Eye, 5 Gb/s PRBS7, 100 uA pp, typical | >= 20 mV | 49.4 mV | tt | extracted receiver | `signoff run signoff/hairo.toml` |
-| Eye, every corner | >= 20 mV | 42.3 mV | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
-| Eye, 40 mismatch samples | >= 20 mV | 47.2 mV | tt, sample 14 | extracted receiver | `signoff run signoff/hairo.toml` |
+| -3 dB bandwidth | >= 3 GHz (stretch 4) | 3.18 GHz | ss_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Peaking | <= 1.5 dB | 0.44 dB | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
+| Input-referred noise, 10 MHz to 5 GHz | <= 2 uA rms (stretch 1.5) | 1.66 uA rms | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Eye, 5 Gb/s PRBS7, 100 uA pp, typical | >= 20 mV | 49.2 mV | tt | extracted receiver | `signoff run signoff/hairo.toml` |
+| Eye, every corner | >= 20 mV | 42.1 mV | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Eye, 40 mismatch samples | >= 20 mV | 47.4 mV | tt, sample 13 | extracted receiver | `signoff run signoff/hairo.toml` |
 | Cancellation loop phase margin, 0 and 200 uA | >= 60 deg | 84.6 deg | ff_cold, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
 | Low cut-off, 0 and 200 uA | <= 1 MHz | 0.63 MHz | ff_cold, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
-| Output offset, mean +- 3 sigma of 40 samples | within +-10 mV | -4.3 to 4.6 mV | tt | extracted receiver | `signoff run signoff/hairo.toml` |
+| Output offset, mean +- 3 sigma of 40 samples | within +-10 mV | -5.4 to 4.8 mV | tt | extracted receiver | `signoff run signoff/hairo.toml` |
 | Power, 1.2 V, 27 C, no light | <= 5 mW | 3.62 mW | tt | extracted receiver | `signoff run signoff/hairo.toml` |
-| Overshoot of v(outp, outn) on a 10 uA, 30 ps step | <= 15% | 13.1% | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
-| Second peak of v(outp, outn) past its final value | <= 3% | 0.83% | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
-| Second peak of v(IN) past its final value | <= 10% | 8.17% | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
-| Supply current with pd high, no light (project row) | <= 5 uA | 3.63 uA | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
-| Supply current with pd high, 1 mA of light (project row) | <= 5 uA | 3.58 uA | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Overshoot of v(outp, outn) on a 10 uA, 30 ps step | <= 15% | 13.7% | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
+| Second peak of v(outp, outn) past its final value | <= 3% | 0.91% | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
+| Second peak of v(IN) past its final value | <= 10% | 8.48% | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
+| Supply current with pd high, no light (project row) | <= 5 uA | 3.64 uA | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Supply current with pd high, 1 mA of light (project row) | <= 5 uA | 3.59 uA | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
 | Highest node under vdd with pd high, 1 mA of light (project row) | >= 0 mV | 0.0000008 mV | ss_cold | extracted receiver | `signoff run signoff/hairo.toml` |
 | \|v(outp, outn)\| with pd high (project row) | <= 10 mV | under 1 nV | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
-| Wake time from the falling edge of pd, 0 and 200 uA (project row) | <= 2 us | 1.69 us | ss_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
-| Burst eye 2 us after the edge, 0 and 200 uA (project row) | >= 20 mV | 42.1 mV | ff_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
-| Time to go off from the rising edge of pd (project row) | <= 1 us | 51 ns | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
-| Supply rejection at v(outp, outn), 10 MHz to 5 GHz (project row) | >= 20 dB | 22.8 dB | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
-| -3 dB bandwidth at 200 uA of DC light (project row) | >= 3 GHz | 3.12 GHz | ss_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Wake time from the falling edge of pd, 0 and 200 uA (project row) | <= 2 us | 1.70 us | ss_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
+| Burst eye 2 us after the edge, 0 and 200 uA (project row) | >= 20 mV | 41.9 mV | ff_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
+| Time to go off from the rising edge of pd (project row) | <= 1 us | 57 ns | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
+| Input under vdd waking under 1 mA of light (project row) | >= 0 mV | 62 mV | ss_cold | extracted receiver | `signoff run signoff/hairo.toml` |
+| Supply rejection at v(outp, outn), 10 MHz to 5 GHz (project row) | >= 20 dB | 21.8 dB | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
+| -3 dB bandwidth at 200 uA of DC light (project row) | >= 3 GHz | 3.09 GHz | ss_hot | extracted receiver | `signoff run signoff/hairo.toml` |
 | Post-amplifier bandwidth in the receiver (project row) | >= 6 GHz | 7.49 GHz | ss_hot | extracted receiver | `signoff run signoff/hairo.toml` |
 | Sense filter pole over the loop crossover (project row) | >= 5 | 6.48 | ff_cold, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
 | Differential output after power-up, from 6 us, 0 and 200 uA (project row) | <= 10 mV | 0.84 mV | ss_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
 | OTA output from the nearer rail after power-up, 0 and 200 uA (project row) | >= 100 mV | 271 mV | ss_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
-| Model bandwidth against the transistors | <= 10% | 1.11% | ff_cold | model | `signoff run signoff/hairo.toml` |
+| Model bandwidth against the transistors | <= 10% | 1.14% | ff_cold | model | `signoff run signoff/hairo.toml` |
 | Model transimpedance at 100 MHz (project row) | >= 50 dBOhm | 52.7 dBOhm | ff_hot | model | `signoff run signoff/hairo.toml` |
-| Model bandwidth (project row) | >= 3 GHz | 3.17 GHz | ss_hot | model | `signoff run signoff/hairo.toml` |
-| Drawn core alone, -3 dB bandwidth to v(outa, outr) | >= 3 GHz | 3.56 GHz | ss_hot | extracted core | `signoff run signoff/tia_core.toml` |
+| Model bandwidth (project row) | >= 3 GHz | 3.16 GHz | ss_hot | model | `signoff run signoff/hairo.toml` |
+| Drawn core alone, -3 dB bandwidth to v(outa, outr) | >= 3 GHz | 3.52 GHz | ss_hot | extracted core | `signoff run signoff/tia_core.toml` |
 | Drawn post-amplifier alone, bandwidth | >= 6 GHz | 8.09 GHz | ss_hot | extracted post-amplifier | `signoff run signoff/postamp.toml` |
 | Drawn buffer alone, bandwidth into 50 fF | >= 5.3 GHz | 5.44 GHz | ss_hot | extracted buffer | `signoff run signoff/obuf.toml` |
 | Drawn loop alone, sink current at full control | >= 360 uA | 389 uA | ss_hot | extracted cancellation loop | `signoff run signoff/dcoc.toml` |
@@ -81,8 +95,7 @@ gave the figure.
 Drawing every block cost bandwidth. With the core alone drawn the receiver gave 3.17 GHz at ss_hot; with all five
 blocks drawn and the floorplan's wires added, 2.94 GHz, under the 3 GHz of row `bw`. The post-amplifier's pair is
 now degenerated between split tails by 200 Ohm and two 62 fF MIMs, and the buffer's followers are 24 um wide:
-3.23 GHz at ss_hot, 3.14 GHz under 200 uA of light, every binding row met (3.20 and 3.12 GHz with the
-power-down devices drawn in). The 3.4 GHz aimed for the drawn
+3.23 GHz at ss_hot, 3.14 GHz under 200 uA of light, every binding row met (3.20 and 3.12 GHz with the power-down devices drawn in, 3.18 and 3.09 GHz with the input detector). The 3.4 GHz aimed for the drawn
 receiver is not reached and stands in `signoff/pending` as `bw_margin` with the three recorded attempts of
 `doc/failures/drawn_receiver_bandwidth.rst` (3.36 GHz by resizing alone at 51.4 dBOhm, 3.33 GHz with larger MIMs
 at 15.5% step overshoot at ff_cold). The degeneration costs the noise stretch row: 1.63 uA rms at ff_hot against
@@ -90,8 +103,9 @@ at 15.5% step overshoot at ff_cold). The degeneration costs the noise stretch ro
 lowers. The bandwidth stretch row (4 GHz) is missed at ss_hot. Both stretch rows are printed and do not gate.
 
 The core is drawn as its own mirror image, main and dummy halves interleaved, so that each net of the dummy carries
-its counterpart's wiring (IN 30.2 and INR 33.0 fF, OUTA 12.6 and OUTR 12.8, Y 12.6 and 12.5 fF in the extraction).
-The supply rejection of v(outp, outn), a project row at every corner, is 22.8 dB at its worst (ff_cold),
+its counterpart's wiring (IN 39.3 and INR 42.0 fF with the input detectors' columns, OUTA 12.7 and OUTR 12.9, Y 12.8
+and 12.7 fF in the extraction).
+The supply rejection of v(outp, outn), a project row at every corner, is 21.8 dB at its worst (ff_cold),
 where the first drawing of the core gave 4.4 dB.
 
 The project's own rows are listed in `signoff/hairo.toml` and all met. Device headroom and booster current are
@@ -129,7 +143,7 @@ it:
 | block | with `pd` high |
 |---|---|
 | `bias` | `xsref` sinks the reference, so every NMOS mirror goes off; the PMOS mirror's gates and its stacks' middle nodes go to `vdd`; `ib_core`, `ib_pa` and `ib_buf` go to `vss` and `ib_dcoc` to `vdd`, each to the rail its block's mirror input rests on |
-| `tia_core` | a PMOS header over each R_Y and over the VB2 replica opens, Y, VB2 and VB3 go to `vss`, so M1, M2 and M3 are off; a 12 um clamp at each stage's input gives the light a path to `vss`, its gate released after the edge only once the sinks' bias `ib` is up |
+| `tia_core` | a PMOS header over each R_Y and over the VB2 replica opens, Y, VB2 and VB3 go to `vss`, so M1, M2 and M3 are off; a 12 um clamp at each stage's input gives the light a path to `vss`, its gate released after the edge only once the sinks' bias `ib` is up, and held up after it by a detector while the input nears `vdd` |
 | `dcoc` | the OTA's tail and pair well go to `vdd`, its first stage and `ctl` to `vss`, and the replica sink's gate to `vss` |
 | `obuf` | both outputs are pulled to `vdd` by 0.5 um PMOS, so v(outp, outn) is zero |
 | `postamp` | no switch: its tail and PMOS mirror are off with `ib_pa` at `vss` |
@@ -139,30 +153,37 @@ booster's gain are unchanged at tt. The cancellation loop's Miller capacitor is 
 the loop settles the 200 uA of light within the wake time: its low cut-off rises to 0.63 MHz at ff_cold (at most
 1 MHz) and its phase margin is 84.6 degrees at worst.
 
-| corner | current off, no light | current off, 1 mA of light | wake, 0 uA | wake, 200 uA | burst eye, 0 / 200 uA | going off |
-|---|---|---|---|---|---|---|
-| tt | 0.075 uA | 0.074 uA | 0.75 us | 1.06 us | 49.4 / 49.2 mV | 26 ns |
-| ss_cold | 0.0007 uA | 0.0007 uA | 1.17 us | 1.26 us | 56.4 / 55.7 mV | 26 ns |
-| ss_hot | 0.19 uA | 0.19 uA | 0.88 us | 1.69 us | 52.5 / 51.4 mV | 29 ns |
-| ff_cold | 0.041 uA | 0.041 uA | 1.18 us | 1.24 us | 63.0 / 62.8 mV | 28 ns |
-| ff_hot | 3.63 uA | 3.58 uA | 0.43 us | 1.19 us | 42.2 / 42.1 mV | 51 ns |
+| corner | current off, no light | current off, 1 mA of light | wake, 0 uA | wake, 200 uA | burst eye, 0 / 200 uA | going off | input under vdd, waking under 1 mA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.075 uA | 0.074 uA | 0.74 us | 1.06 us | 49.2 / 49.1 mV | 26 ns | 99 mV |
+| ss_cold | 0.0007 uA | 0.0007 uA | 1.16 us | 1.25 us | 56.3 / 55.7 mV | 28 ns | 62 mV |
+| ss_hot | 0.19 uA | 0.19 uA | 0.88 us | 1.70 us | 52.6 / 51.5 mV | 31 ns | 118 mV |
+| ff_cold | 0.041 uA | 0.041 uA | 1.16 us | 1.23 us | 62.5 / 62.3 mV | 28 ns | 72 mV |
+| ff_hot | 3.64 uA | 3.59 uA | 0.39 us | 1.21 us | 42.0 / 41.9 mV | 57 ns | 143 mV |
 
 All figures are from `signoff run signoff/hairo.toml` (extracted receiver), rows `off_current` and
 `off_light_current` (at most 5 uA, the reference not counted), `wake` (at most 2 us), `burst_eye` (at least 20 mV)
-and `off_time` (at most 1 us). While off under 1 mA of light every node of the receiver stays under `vdd` (row
+`off_time` (at most 1 us) and `wake_light_headroom` (at least 0). While off under 1 mA of light every node of the receiver stays under `vdd` (row
 `off_light_headroom`) with the input under 0.1 V, and |v(outp, outn)| is under a microvolt (row `off_output`). The
 wake time is the latest of three: v(outp, outn) within 10 mV, the supply current within 5% of the operating point
 with `pd` low, and `ctl` at least 100 mV from either rail; the output's settling through the loop sets it under 200 uA at most
 corners, the slower rise of the supply current in the other cases. The burst is the eye bench's
 PRBS7, 100 uA peak-to-peak from 2 us after the edge; its bench steps at up to 2 ns through the wake and at 10 ps
 breakpoints over the pattern. The aims of 1 uA off (3.6 uA at ff_hot, the post-amplifier tails' leakage at 85 C)
-and 1 us of wake (1.69 us at ss_hot, 200 uA) are not reached and stand in `signoff/pending`.
+and 1 us of wake (1.70 us at ss_hot, 200 uA) are not reached and stand in `signoff/pending`.
 
-Under 1 mA of light, beyond the loop's range, the receiver does not settle (as the light range predicts), and after
-the edge the input rises above `vdd` for about 1 us (4.2 V at ss_hot on the schematic, the bench's photodiode having
-no junction) until the loop's sink takes the light from M4. This stands open in `signoff/pending` as
-`light_1ma_wake`. Once the light returns to 200 uA the receiver recovers (`make light-wake`,
-`doc/runs/light_wake.txt`).
+Under 1 mA of light, beyond the loop's range, the receiver does not settle (as the light range predicts). Once the
+clamps let go after the edge, the light would charge the input above `vdd` (4.2 V at ss_hot on the schematic, the
+bench's photodiode having no junction) until the loop's sink takes it from M4. A PMOS detector at each stage's input,
+its gate on the mirror's `pg`, conducts as the input nears `vdd` and holds the clamp's gate up, so the clamp takes
+what M4 and the sink do not: the input stays 62 mV (ss_cold) to 143 mV (ff_hot) under `vdd`, row
+`wake_light_headroom` on the `wake` bench at 1 mA. In operation the detector sits 0.4 V or more below its threshold.
+Once the light returns to 200 uA the receiver recovers within 1.4 to 2.3 us (`make light-wake`,
+`doc/runs/light_wake.txt`, schematic). The detector's eight 1 um fingers and the input net's column up to them cost
+the bandwidth at ss_hot 3.18 GHz against 3.20 before it, under 200 uA of light 3.09 against 3.12, and the noise at
+ff_hot 1.66 against 1.64 uA rms; the step overshoot at ff_cold rises to 13.7% from 13.1% and the supply rejection at
+ff_cold falls to 21.8 dB from 22.8 (both `signoff run signoff/hairo.toml`, extracted receiver, against the figures of
+the same run before the detector).
 
 What the mode costs the other rows, from the same run against `signoff run signoff/hairo.toml` at commit
 c0c37d2 (every block drawn, no power-down): the bandwidth at ss_hot 3.20 GHz against 3.23, under
@@ -194,11 +215,11 @@ and simulates the transistor receiver's AC in the same run.
 
 | corner | bandwidth error | model Zt (transistors) | model bandwidth (transistors) | model noise (transistors) |
 |---|---|---|---|---|
-| tt | 0.68% | 54.19 dBOhm (54.20) | 3.590 GHz (3.615) | 1.439 uA rms (1.442) |
-| ss_cold | 0.84% | 55.41 dBOhm (55.44) | 3.593 GHz (3.623) | 1.293 uA rms (1.299) |
-| ss_hot | 0.88% | 54.64 dBOhm (54.62) | 3.175 GHz (3.203) | 1.462 uA rms (1.472) |
-| ff_cold | 1.11% | 56.34 dBOhm (56.42) | 3.936 GHz (3.981) | 1.313 uA rms (1.312) |
-| ff_hot | 0.58% | 52.71 dBOhm (52.71) | 3.618 GHz (3.639) | 1.644 uA rms (1.642) |
+| tt | 0.58% | 54.17 dBOhm (54.20) | 3.565 GHz (3.586) | 1.459 uA rms (1.461) |
+| ss_cold | 0.81% | 55.39 dBOhm (55.44) | 3.568 GHz (3.598) | 1.315 uA rms (1.319) |
+| ss_hot | 0.66% | 54.62 dBOhm (54.62) | 3.157 GHz (3.178) | 1.481 uA rms (1.489) |
+| ff_cold | 1.14% | 56.31 dBOhm (56.42) | 3.908 GHz (3.953) | 1.340 uA rms (1.337) |
+| ff_hot | 0.38% | 52.70 dBOhm (52.71) | 3.595 GHz (3.609) | 1.663 uA rms (1.659) |
 
 The figures are from the `model` bench of `signoff run signoff/hairo.toml` (model, against the extracted
 receiver, every block drawn). The model is small-signal: its outputs, sink and booster never limit, its loop is
@@ -227,7 +248,7 @@ and extraction and one bench with the block in place in the receiver's chain; th
 
 | block | picture | area | LVS | wiring extracted | its row, worst corner |
 |---|---|---|---|---|---|
-| `tia_core` | ![tia_core layout](doc/tia_core_layout.png) | 6800.5 um2 | 44 devices, 8 ports | 428.1 fF | `core_bw` 3.56 GHz at ss_hot (>= 3) |
+| `tia_core` | ![tia_core layout](doc/tia_core_layout.png) | 6882.7 um2 | 46 devices, 8 ports | 451.1 fF | `core_bw` 3.52 GHz at ss_hot (>= 3) |
 | `postamp` | ![postamp layout](doc/postamp_layout.png) | 1313.3 um2 | 14 devices, 7 ports | 102.6 fF | `postamp_bw` 8.09 GHz at ss_hot (>= 6) |
 | `obuf` | ![obuf layout](doc/obuf_layout.png) | 496.7 um2 | 9 devices, 8 ports | 37.2 fF | `buffer_bw` 5.44 GHz at ss_hot (>= 5.3) |
 | `dcoc` | ![dcoc layout](doc/dcoc_layout.png) | 6088.4 um2 | 30 devices, 10 ports | 187.2 fF | `sink_range` 389 uA at ss_hot (>= 360) |
@@ -250,11 +271,11 @@ the post-amplifier loads it:
 
 | corner | bandwidth | transimpedance at 100 MHz | peaking | source |
 |---|---|---|---|---|
-| tt | 3.99 GHz | 52.3 dBOhm | 0.30 dB | extracted core |
-| ss_cold | 3.94 GHz | 53.1 dBOhm | 0.52 dB | extracted core |
-| ss_hot | 3.56 GHz | 53.1 dBOhm | 0.28 dB | extracted core |
-| ff_cold | 4.29 GHz | 53.3 dBOhm | 0.55 dB | extracted core |
-| ff_hot | 4.12 GHz | 51.4 dBOhm | 0.16 dB | extracted core |
+| tt | 3.94 GHz | 52.3 dBOhm | 0.36 dB | extracted core |
+| ss_cold | 3.90 GHz | 53.1 dBOhm | 0.60 dB | extracted core |
+| ss_hot | 3.52 GHz | 53.1 dBOhm | 0.34 dB | extracted core |
+| ff_cold | 4.24 GHz | 53.3 dBOhm | 0.66 dB | extracted core |
+| ff_hot | 4.05 GHz | 51.4 dBOhm | 0.20 dB | extracted core |
 
 ### Floorplan
 
