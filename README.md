@@ -38,6 +38,15 @@ turns the receiver off to leakage, and it wakes settled within 2 us.
   iref 100 uA ─► bias (cascoded mirrors) ─► ib_core, ib_pa, ib_buf (20 uA), ib_dcoc (10 uA)
 ```
 
+The limiting receiver `hairo_lrx` puts a limiting amplifier behind the same front end:
+
+```
+ iin ─► hairo_rx (front end) ─► outp, outn ─► la: PMOS followers ─► ten gain stages ─► output stage ─► dp, dn
+                                                                      ▲ s1p, s1n        │
+                                                    la_offset: injector ◄── hold ◄── sense of dp, dn
+ iref 100 uA ─► lrx_bias ─► 100 uA copy into hairo_rx's iref, 20 uA into la's ib
+```
+
 ## Results
 
 Every figure below is from `signoff run` as `make check` runs it, on the configuration named in the last column.
@@ -315,7 +324,8 @@ same `hairo_wires`. The `pd` line reaches four blocks but carries no signal, so 
 
 `signoff run` judges every row of `signoff/hairo.toml`, which includes the locked `signoff/hairo.limits.toml`, of
 `signoff/tia_core.toml`, `signoff/postamp.toml`, `signoff/obuf.toml`, `signoff/dcoc.toml` and `signoff/bias.toml`,
-each drawn block alone, and of `signoff/hairo_op.toml`, which holds the headroom rows on the schematic.
+each drawn block alone, of `signoff/hairo_op.toml`, which holds the headroom rows on the schematic, and of
+`signoff/hairo_lrx.toml`, the limiting receiver's own rows.
 Rows and parts not met yet are listed in `signoff/pending`, which `make check` prints. `.ci/run` installs what the
 project needs and calls `make check`.
 
@@ -323,14 +333,15 @@ project needs and calls `make check`.
 
 | command | what it does |
 |---|---|
-| `make typical` | the receiver at tt: transimpedance, bandwidth, noise, eye, power, booster step and loop |
+| `make typical` | the receiver at tt (transimpedance, bandwidth, noise, eye, power, booster step and loop), then the limiting receiver at tt (gains, bandwidths, input capacitance, eyes and jitter at dp/dn, power) |
+| `make test` | the pytest cases, after setting up `build/venv` |
 | `make layout` | draws every block, `build/gds/BLOCK.gds` |
 | `make plot` | draws `doc/BLOCK_layout.png` from each GDS |
 | `make floorplan` | draws `doc/floorplan.png` and prints the blocks' outlines and the wires between them |
 | `make check` | the layout, the pytest cases, then `signoff run` on every configuration in `signoff/`, then the pending list |
-| `make design` | design-time runs of the input stage and the loop's sign, written to `doc/runs` |
+| `make design` | design-time runs of the input stage, the loop's sign and the gm/Id and fT sweep of the MOS devices, written to `doc/runs` |
 | `make crossings` | the shortest benches at the four crossings of the supply, temperature and corner ranges, written to `doc/runs/crossings.txt` |
-| `make prbs` | writes the PRBS7 sources, `benches/prbs7.inc`, `benches/burst_prbs7.inc` and `design/prbs7_level.inc` |
+| `make prbs` | writes the PRBS7 sources, `benches/prbs7.inc`, `benches/burst_prbs7.inc`, `design/prbs7_level.inc` and the limiting receiver's `benches/lrx_prbs7.inc`, `benches/lrx_prbs7_8g.inc` and `benches/lrx_burst_prbs7.inc` |
 | `make model` | fits and compares the model at tt |
 | `make records` | the long records on the model at every corner, written to `doc/runs/long_records.txt` |
 | `make interface` | the interface figures on the drawn receiver, the load variants and the wake under 1 mA of light, written to `doc/runs` |
@@ -342,8 +353,8 @@ project needs and calls `make check`.
 
 | folder | contents |
 |---|---|
-| `cells/` | one block a file: `tia_core`, `dcoc`, `postamp`, `obuf`, `bias`; `hairo_rx.sp` holds `hairo_fe` and `hairo_rx` |
-| `benches/` | ngspice decks: `ac`, `ac_light`, `noise`, `eye`, `loop`, `offset`, `power`, `step`, `powerup`, `supply`, `off`, `wake`, `burst`, `op`, and `core`, `postamp`, `obuf`, `dcoc`, `bias` for the drawn blocks |
+| `cells/` | one block a file: `tia_core`, `dcoc`, `postamp`, `obuf`, `bias`, `la`, `la_offset`, `lrx_bias`; `hairo_rx.sp` holds `hairo_fe` and `hairo_rx`, `hairo_lrx.sp` holds `lrx_open` and `hairo_lrx` |
+| `benches/` | ngspice decks: `ac`, `ac_light`, `noise`, `eye`, `loop`, `offset`, `power`, `step`, `powerup`, `supply`, `off`, `wake`, `burst`, `op`, and `core`, `postamp`, `obuf`, `dcoc`, `bias` for the drawn blocks; `lrx_*` for the limiting receiver |
 | `model/` | the Verilog-A model and its fit |
 | `hairo/` | measurements used as the benches' post scripts and by the design-time runs, and the PRBS writer |
 | `tests/` | pytest cases; `tests/cases` holds hand-written broken inputs, `tests/faults` the planted faults |
@@ -364,3 +375,16 @@ project needs and calls `make check`.
 
 `hairo_fe` has the same ports plus `ctl` (the cancellation OTA output) and `sg` (the sink gate), which `hairo_rx`
 joins and the loop bench opens with a Tian probe.
+
+## Ports of `hairo_lrx`
+
+| port | direction | function |
+|---|---|---|
+| `iin` | input | photodiode current; current into the pin raises v(dp) - v(dn) |
+| `dp`, `dn` | output | limited differential output, 50 fF load each; at `vdd` with `pd` high |
+| `iref` | input | 100 uA reference current from a source at vdd, the one reference of the chain |
+| `pd` | input | power-down, CMOS level at vdd; high turns the front end and the limiting amplifier off |
+| `vdd`, `vss` | supply | 1.08 to 1.32 V |
+
+`lrx_open` has the same ports plus `ctl` (the offset loop's hold output) and `corr` (the injector's control), which
+`hairo_lrx` joins and the `lrx_loop` bench opens with a Tian probe.
