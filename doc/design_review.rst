@@ -4,8 +4,9 @@ Design review
 The plan of the receiver was reviewed before design by reading it against the specification and working concrete
 cases through it. Later readings added the rows from 11 on. Rows 14, 15, 16, 17 and 18 are findings 12, 13, 16, 14 and 15 of
 the review of the drawn core and the model, rows 19 and 20 come from the interface runs on the extracted core, and
-rows 21 to 25 are findings 17 to 21 of the review of the whole receiver drawn, and rows 26 to 29 findings 22 to
-25 of its review of the power-down mode. Each finding below has
+rows 21 to 25 are findings 17 to 21 of the review of the whole receiver drawn, rows 26 to 29 findings 22 to
+25 of its review of the power-down mode, and rows 30 to 32 findings 26, 27 and 29 of the review of the limiting
+receiver, as far as they concern the limiting amplifier; "CI" there means a row of ``signoff/hairo_lrx.toml``. Each finding below has
 the test or run that now covers it; "CI" means a row of ``signoff/hairo.toml`` or ``signoff/hairo_op.toml`` that
 ``signoff run`` judges at every corner, and ``make design`` or ``make crossings`` means a design-time run whose
 output is kept in ``doc/runs``. The figures of rows 1 to 13 are from the schematic, before the input stage was
@@ -233,10 +234,13 @@ or from the model or the schematic where the row says so. Each comes from the ru
      - The wake rows are judged at 0 and 200 uA. While off, a clamp at each stage's input (12 um NMOS, gate held
        high until the sinks' bias is up) takes up to 1 mA with the input under 0.1 V, and the headers over R_Y and
        the pull-downs on Y and VB2 keep M1 and M2 off, so the light draws nothing from vdd. After the edge under 1 mA
-       the input rises over vdd for about 1 us until the loop's sink takes the light, which stays open in
-       ``signoff/pending`` as ``light_1ma_wake``; the receiver recovers once the light returns to 200 uA.
+       the input rose over vdd for about 1 us until the loop's sink took the light. A PMOS detector at each
+       stage's input, its gate on the mirror's ``pg``, now holds the clamp's gate up while the input nears vdd,
+       so the clamp takes what M4 and the sink do not (``doc/failures/light_wake_over_rail.rst``); the receiver
+       recovers once the light returns to 200 uA.
      - CI rows ``off_light_current`` and ``off_light_headroom`` under 1 mA at every corner; ``wake`` at 0 and
-       200 uA; ``make light-wake`` (``doc/runs/light_wake.txt``).
+       200 uA; ``wake_light_headroom`` at 1 mA at every corner (62 mV under vdd at ss_cold); ``make light-wake``
+       (``doc/runs/light_wake.txt``).
    * - 27
      - A wake row on v(outp, outn) alone passes a receiver that never wakes, because the output is held near zero
        while off.
@@ -265,6 +269,38 @@ or from the model or the schematic where the row says so. Each comes from the ru
        breakpoint every 10 ps over the pattern (``benches/burst_prbs7.inc``, written by ``make prbs``), so the
        pattern's 30 ps edges are resolved there.
      - One burst run timed; the whole CI time in the README.
+   * - 30
+     - The first budget of the limiting amplifier asked more gain-bandwidth than a stage gives here: 36 dB at
+       5 GHz needs about 28 GHz a stage, and a resistively loaded NMOS pair reaches 10 to 12 GHz at ss_hot.
+     - High
+     - The budget is 32 dB and 4 GHz within 4 mW. The sweep (fT 23 to 32 GHz at gm/Id 10 to 8 at ss_hot) chose
+       stages that cancel the next gate's Miller capacitance with cross-coupled capacitors, closed in pairs by a
+       small feedback pair, behind PMOS followers that take the front end's 0.28 to 0.60 V common mode
+       (``cells/la.sp``, ``doc/failures/la_plain_stage_bandwidth.rst``). The bandwidth at ff_hot (3.71 GHz), the
+       power (4.06 mW) and the jitter at ss_hot (21.0 ps) stay open in ``signoff/pending``
+       (``doc/failures/la_corner_closure.rst``).
+     - ``make design`` (``doc/runs/mos_sweep.txt``); CI rows ``la_gain``, ``la_bw``, ``la_power``, ``la_swing``
+       and the eye and jitter rows at every corner.
+   * - 31
+     - No run showed the front end's rows with the limiting amplifier as its load; a few fF over the 50 fF of the
+       locked benches take the bandwidth (3.20 against 3 GHz at ss_hot) or the overshoot (13.1 against 15% at
+       ff_cold) over, and limiting hides it from the chain's eye.
+     - High
+     - The amplifier's input is PMOS followers of 12 um, about 10 fF a side with the 3.32 fF wire. The bandwidth,
+       peaking and step rows are rerun at ``outp``/``outn`` inside ``hairo_lrx`` at the specification's limits.
+     - CI rows ``la_cin`` (Im(Y)/omega from 1 to 5 GHz, ``hairo/admittance.py``), ``lrx_fe_bw``,
+       ``lrx_fe_peaking``, ``lrx_step_out_overshoot``, ``lrx_step_out_ringing`` and ``lrx_step_in_ringing`` at
+       every corner.
+   * - 32
+     - DC light steps and the wake wind up the amplifier's offset loop, and a correction at ``outp``/``outn``
+       would fight the front end's own integrator.
+     - Medium
+     - The correction is injected at the first stage's outputs (s1p, s1n). The loop's hold capacitor sits between
+       the injector's two gates with both plates behind switches, so its charge is held while ``pd`` is high and
+       the loop moves at about 2.5 mV/us, which keeps its wind-up after a wake to about 1 mV
+       (``doc/failures/la_offset_hold_leakage.rst``, ``doc/failures/la_offset_hold_reference.rst``).
+     - CI rows ``lrx_burst_eye`` (a burst 3 us after ``pd`` falls, at 0 and 200 uA), ``la_loop_pm`` and
+       ``lrx_flow`` at 0 and 200 uA, and ``lrx_offset`` over the 40 samples.
 
 Three lesser findings of the power-down review are handled as follows. Every bench drives ``pd`` from the corner's
 own ``vdd`` through 1 kOhm (``benches/off.sp``, ``benches/wake.sp``, ``benches/burst.sp``). Every power-down row has

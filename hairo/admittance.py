@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from hairo.ac import REFERENCE_HZ, bandwidth, magnitude_db_at
-from hairo.table import MeasurementError, column, main_wrapper, read_columns, read_table
+from hairo.table import MeasurementError, column, complex_column, main_wrapper, read_columns, read_table
 
 BAND = (1e9, 5e9)
 
@@ -36,15 +36,11 @@ def worst_capacitance(freq, current, voltage, band=BAND):
     return float(values[inside].max())
 
 
-def _complex(table, name, path):
-    return column(table, f"re_{name}", path) + 1j * column(table, f"im_{name}", path)
-
-
 def measure(folder):
     path = folder / "admittance.dat"
     table = read_table(path)
     freq = column(table, "frequency", path)
-    sides = {side: worst_capacitance(freq, _complex(table, f"i_{side}", path), _complex(table, f"v_{side}", path))
+    sides = {side: worst_capacitance(freq, complex_column(table, f"i_{side}", path), complex_column(table, f"v_{side}", path))
              for side in ("p", "n")}
     gain_freq, gain = read_columns(folder / "la.dat", "frequency", "gain")
     return {

@@ -13,18 +13,24 @@ SKIPPED_BITS = 8
 PHASE_STEPS = 200
 
 
+def waveform(time, voltage):
+    """Time and voltage as arrays, with repeated time points dropped; a short or backward waveform fails."""
+    time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
+    if len(time) < 2 or len(time) != len(voltage):
+        raise MeasurementError("waveform has fewer than two points")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards")
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return time[keep], voltage[keep]
+
+
 def vertical_eye(time, voltage, bits, unit_interval, start, skipped=SKIPPED_BITS, steps=PHASE_STEPS):
     """Largest (lowest one minus highest zero) over sampling delays of 0 to 2 unit intervals.
 
     Bit k is sampled at start + k unit intervals + delay, so the receiver's latency is found, not assumed.
     Returns the opening (negative when the eye is closed or inverted) and the delay that gives it.
     """
-    if len(time) < 2 or len(time) != len(voltage):
-        raise MeasurementError("waveform has fewer than two points")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("time runs backwards")
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    time, voltage = time[keep], voltage[keep]
+    time, voltage = waveform(time, voltage)
     bits = np.asarray(bits)
     best, best_delay = None, None
     for delay in np.arange(steps) * (2 * unit_interval / steps):

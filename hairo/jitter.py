@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hairo.eye import SKIPPED_BITS, read_run, vertical_eye
+from hairo.eye import SKIPPED_BITS, read_run, vertical_eye, waveform
 from hairo.table import MeasurementError, main_wrapper, read_columns
 
 PATTERN = Path("benches/lrx_prbs7.inc")
@@ -17,13 +17,7 @@ LONGEST_DELAY = 1.2e-9
 
 def crossings(time, voltage):
     """Times at which the waveform changes sign, interpolated linearly between the samples on either side."""
-    time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
-    if len(time) < 2 or len(time) != len(voltage):
-        raise MeasurementError("waveform has fewer than two points")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("time runs backwards")
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    time, voltage = time[keep], voltage[keep]
+    time, voltage = waveform(time, voltage)
 
     positive = voltage > 0
     index = np.nonzero(positive[:-1] != positive[1:])[0]

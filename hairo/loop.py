@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from hairo.ac import REFERENCE_HZ, bandwidth, magnitude_db_at
-from hairo.table import MeasurementError, column, main_wrapper, read_columns, read_table
+from hairo.table import MeasurementError, column, complex_column, main_wrapper, read_columns, read_table
 
 
 def tian_loop_gain(forward_voltage_1, probe_current_1, forward_voltage_2, probe_current_2):
@@ -66,10 +66,6 @@ def low_cutoff(freq, magnitude, reference_hz=REFERENCE_HZ):
     raise MeasurementError("the magnitude never falls 3 dB below the reference within the sweep")
 
 
-def _complex(table, name, path):
-    return column(table, f"re_{name}", path) + 1j * column(table, f"im_{name}", path)
-
-
 def loop_gain(folder):
     """Frequencies and loop gain from the two Tian probe runs of a loop bench folder."""
     voltage_path, current_path = folder / "loop1.dat", folder / "loop2.dat"
@@ -78,10 +74,10 @@ def loop_gain(folder):
     if not np.array_equal(freq, column(current_run, "frequency", current_path)):
         raise MeasurementError(f"{folder}: the two probe runs have different frequencies")
     gain = tian_loop_gain(
-        _complex(voltage_run, "vb1", voltage_path),
-        _complex(voltage_run, "ip1", voltage_path),
-        _complex(current_run, "vb2", current_path),
-        _complex(current_run, "ip2", current_path),
+        complex_column(voltage_run, "vb1", voltage_path),
+        complex_column(voltage_run, "ip1", voltage_path),
+        complex_column(current_run, "vb2", current_path),
+        complex_column(current_run, "ip2", current_path),
     )
     return freq, gain
 

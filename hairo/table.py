@@ -42,6 +42,11 @@ def column(table, name, path=""):
     return table[name]
 
 
+def complex_column(table, name, path):
+    """The complex column written as re_NAME and im_NAME."""
+    return column(table, f"re_{name}", path) + 1j * column(table, f"im_{name}", path)
+
+
 def read_columns(path, *names):
     """The named columns of a wrdata file, in order."""
     table = read_table(path)

@@ -12,7 +12,7 @@ import numpy as np
 from hairo import ac, noise
 from hairo.loop import low_cutoff
 from hairo.power import mean_over_tail
-from hairo.table import MeasurementError, column, read_single_row, read_table, report
+from hairo.table import MeasurementError, column, complex_column, read_single_row, read_table, report
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "hairo_rx.va"
@@ -335,10 +335,6 @@ def input_stability(parameters):
 
 
 # block measurements
-
-def complex_column(table, name, path):
-    return column(table, f"re_{name}", path) + 1j * column(table, f"im_{name}", path)
-
 
 def read_blocks(folder):
     """Block responses from the chain's sweeps: each block from its own input node to its own output node."""
