@@ -15,7 +15,9 @@ from pathlib import Path
 TEMPLATE = Path("doc/datasheet.in.md")
 OUTPUT = Path("doc/datasheet.md")
 BUILD = Path("build/signoff")
-READABLE = {"tia_core": "core", "postamp": "post-amplifier", "obuf": "buffer", "dcoc": "cancellation loop", "bias": "bias"}
+READABLE = {"tia_core": "core", "postamp": "post-amplifier", "obuf": "buffer", "dcoc": "cancellation loop", "bias": "bias",
+            "lrx_bias": "chain bias", "la": "limiting amplifier", "la_offset": "offset loop"}
+FRONT_END = {"tia_core", "dcoc", "postamp", "obuf", "bias"}
 PENDING = Path("signoff/pending")
 MARKERS = {"corners": "<!-- corners -->", "rows": "<!-- rows -->"}
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -96,6 +98,9 @@ class Configuration:
             return "extracted receiver"
         if self.drawn == set(self.cells):
             return f"extracted {READABLE.get(self.cells[0], self.cells[0])}"
+        if self.drawn == FRONT_END and FRONT_END < set(self.cells):
+            return "extracted front end, schematic " + ", ".join(
+                READABLE.get(cell, cell) for cell in self.cells if cell not in FRONT_END)
         raise DatasheetError(f"{self.path}: no source is named for a drawn {', '.join(sorted(self.drawn))}")
 
     def typical(self):
@@ -164,6 +169,7 @@ def read_configuration(path, root=Path(".")):
     library = config.get("library", {})
     drawn = set(library.get("cells", [])) if library.get("layout") else set()
     drawn |= {entry["name"] for entry in config.get("cell", []) if entry.get("layout")}
+    drawn -= {entry["name"] for entry in config.get("cell", []) if entry.get("layout") == ""}
     return Configuration(
         path=path,
         name=config.get("name", path.stem),

@@ -61,6 +61,8 @@ def test_source_of_the_project_configurations():
     assert datasheet.read_configuration("signoff/tia_core.toml", ROOT).source("core") == "extracted core"
     assert datasheet.read_configuration("signoff/postamp.toml", ROOT).source("postamp") == "extracted post-amplifier"
     assert datasheet.read_configuration("signoff/hairo_op.toml", ROOT).source("op") == "schematic"
+    assert datasheet.read_configuration("signoff/hairo_lrx.toml", ROOT).source("lrx_eye") == (
+        "extracted front end, schematic chain bias, limiting amplifier, offset loop")
 
 
 def test_table_prints_the_source_and_the_run():

@@ -226,9 +226,10 @@ until the supply current stays under 5 uA.
 v(outp, outn) and the supply current from the falling edge of `pd` under 200 uA of DC light at every corner,
 extracted receiver, from `signoff sim signoff/hairo.toml wake --corner CORNER -j 2`.
 
-Under 1 mA of DC light, beyond the cancellation range, the receiver wakes but cannot null its output, and for about
-1 us after the edge the input rises above `vdd` until the loop's sink takes the light (schematic, `make
-light-wake`). It recovers once the light returns into the range.
+Under 1 mA of DC light, beyond the cancellation range, the receiver wakes but cannot null its output. A detector at
+each input holds the input clamp on as the input nears `vdd`, so the input stays 62 mV (ss_cold) to 143 mV (ff_hot)
+under `vdd` (row `wake_light_headroom`, extracted receiver). It recovers once the light returns into the range
+(schematic, `make light-wake`).
 
 ## Departures from the specification
 
