@@ -61,6 +61,42 @@ common-mode part to both outputs. ``outn`` therefore moves 50 to 75% more than `
 
 The single-ended swing is at least 161 mV peak-to-peak at every corner (ss_hot, ``outp``).
 
+Limiting amplifier output
+-------------------------
+
+In ``hairo_lrx`` the limiting amplifier drives ``dp`` and ``dn`` from an NMOS pair on 0.6 mA with 380 Ohm loads,
+50 fF a side. The swing is v(dp, dn) of the ones less that of the zeros at the eye's sampling delay (medians), and
+the common mode is (v(dp) + v(dn)) / 2 averaged over the pattern, both from the ``lrx_eye`` bench at 100 uA pp,
+where the amplifier limits. With ``pd`` high both outputs sit at ``vdd``.
+
+.. list-table:: Limiting amplifier output, ``lrx_eye`` of ``signoff run signoff/hairo_lrx.toml`` at 100 uA pp, front end extracted, amplifier schematic
+   :header-rows: 1
+
+   * - Corner
+     - Common mode (V)
+     - Swing (mV pp differential)
+     - Best sampling delay after the bit starts (ps)
+   * - tt
+     - 1.064
+     - 583
+     - 444
+   * - ss_cold
+     - 0.938
+     - 615
+     - 470
+   * - ss_hot
+     - 0.939
+     - 624
+     - 506
+   * - ff_cold
+     - 1.162
+     - 703
+     - 472
+   * - ff_hot
+     - 1.182
+     - 574
+     - 402
+
 DC light range
 --------------
 

@@ -3,7 +3,7 @@ Limiting amplifier short at its corners
 
 The amplifier as built (PMOS followers, eight stages in active-feedback pairs, the output stage) meets its gain,
 input capacitance, swing, eye, offset, loop and burst rows at every corner, and misses four rows of
-``signoff/hairo_lrx.toml``. Three attempts were recorded, each a ``signoff run`` or ``signoff sim`` of that
+``signoff/hairo_lrx.toml``. Four attempts were recorded, each a ``signoff run`` or ``signoff sim`` of that
 configuration with the front end extracted and the amplifier on its schematic.
 
 1. As first built: 4.06 mW at tt (``la_power``, at most 4), 3.71 GHz at ff_hot (``la_bw``, at least 4), 21.0 ps
@@ -20,5 +20,11 @@ configuration with the front end extracted and the amplifier on its schematic.
    (0.60 uA at tt), the rest being the leakage of the tails, whose pairs' gates sit at ``vdd`` while off. Power,
    bandwidth and jitter are unchanged.
 
-The four rows stay open in ``signoff/pending`` with these figures. Closing them needs the second version's stages
-with an injector sized for their lower impedance at s1, or series switches under the first version's tails.
+4. The ten stages with the offset loop's 10 uA leg mirrored by a 0.5 um device from the 0.5 um diode, where a
+   0.13 um device had given the loop far less than its current, because the threshold falls with length here: the
+   loop held again (0.3 to 2.5 mV of offset with no mismatch, 85 degrees at ss_cold), with 3.73 mW, 17.1 ps at
+   ss_hot and 5.0 uA off at ff_hot, but the bandwidth fell to 3.15 GHz at ss_hot and 3.96 GHz at ss_cold. It is
+   not kept either, because it misses the bandwidth by more than the first version.
+
+The four rows stay open in ``signoff/pending`` with these figures. Closing them needs the fourth version's stages
+with the bandwidth of the first at the slow corners, or series switches under the first version's tails.

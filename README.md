@@ -128,10 +128,12 @@ against the run's own final value, so a receiver that starts in a wrong state fa
 (100 fF and 20 Ohm) has no junction of its own: with light and no supply the input node rises above the supply
 until the sinks turn on during the ramp, where a real photodiode would clamp it at its forward voltage.
 
-The whole of `.ci/run` on a fresh clone, with an empty HOME, took 11 min 4 s of wall time on 8 cores (77 min of
-CPU), with nothing else running; in it the rows of `signoff run signoff/hairo.toml` took 567 s and its three faults
-45 s. One run of the `burst` bench (ss_hot, 200 uA, extracted
-receiver) takes 86 s on one thread. Each configuration ends `SIGNOFF PASS`, and the lock check passes.
+The whole of `.ci/run` on a fresh clone, with an empty HOME, took 26 min 23 s of wall time on 8 cores (145 min of
+CPU), with a design-time search of two ngspice processes running beside it; in it `signoff run
+signoff/hairo_lrx.toml` took 689 s for its rows and 13 s for its fault. One run of the `burst` bench (ss_hot,
+200 uA, extracted receiver) takes 86 s on one thread; of the limiting receiver's benches at ss_hot on one thread,
+`lrx_eye` takes 95 s, `lrx_burst` 91 s, `lrx_eye_8g` 70 s, `lrx_step` 25 s, `lrx_loop` 14 s, `lrx_ac` 9 s,
+`lrx_offset` 7 s a sample and `lrx_off` 6 s, and `lrx_power` 18 s at tt. Each configuration ends `SIGNOFF PASS`, and the lock check passes.
 The figures above and the datasheet's table come from `make check` in the working tree, whose values that run
 repeats.
 
@@ -308,6 +310,70 @@ substrate, the two nets of each pair of equal length.
 
 Every bench that writes the chain out (`core`, `offset`, `loop`, the block benches, the model's fit) instances the
 same `hairo_wires`. The `pd` line reaches four blocks but carries no signal, so it has no wire load.
+
+## Limiting receiver
+
+`hairo_lrx` (`cells/hairo_lrx.sp`) puts a limiting amplifier `la` behind the front end, which stays as signed off.
+The one 100 uA reference enters `lrx_bias`, which passes a cascoded copy to the front end's own `iref` (within
+-0.24 to +0.57% at every corner) and 20 uA to `la`. The amplifier is DC coupled to `outp`/`outn` and must take their
+common mode, 0.28 V at ss_cold to 0.60 V at ff_hot, so its input is a pair of PMOS source followers, each in its own
+well, which lift it by about 0.6 V. Eight NMOS stages follow. A plain resistively loaded pair reaches 10 to 12 GHz of
+gain-bandwidth at ss_hot here (fT 23 to 32 GHz at gm/Id 10 to 8, `doc/runs/mos_sweep.txt`, `make design`), where
+32 dB at 4 GHz over four to five stages asks about 22 GHz. Each stage therefore carries most of its current in PMOS
+sources beside its rppd loads, cancels the next gate's Miller capacitance with cross-coupled MIM capacitors, and
+each pair of stages is closed by a small feedback pair (active feedback) into a complex pole pair. An output stage
+of 0.6 mA drives `dp`/`dn` into 50 fF a side. The tap for a detector is the second stage's output.
+
+The offset loop (`la_offset`) senses `dp`/`dn` through rhigh resistors into a folded NMOS pair and charges a 5 pF
+hold capacitor between the two gates of an injector, which sinks up to 40 uA differentially from the first stage's
+outputs. The correction never acts at `outp`/`outn`, where it would fight the front end's own loop. With `pd` high
+both plates of the capacitor float behind switches, so the correction is held through the power-down, and the
+stages, the followers and the bias are off with `dp`/`dn` at `vdd`.
+
+The rows are the project's own, in `signoff/hairo_lrx.toml` (kind models, the lock's five corners), with the front
+end extracted as in `signoff/hairo.toml` and `la`, `la_offset` and `lrx_bias` on their schematics. The jitter is the
+peak-to-peak spread of the zero crossings of v(dp, dn) against the pattern's bit clock (`hairo/jitter.py`), the input
+capacitance Im(Y)/omega of either side from 1 to 5 GHz under a differential drive, through ammeters between the
+front end's outputs and the amplifier's wire (`hairo/admittance.py`).
+
+Figures per corner from `signoff run signoff/hairo_lrx.toml` (front end extracted, `la`, `la_offset` and `lrx_bias`
+schematic), as the fresh-clone run of `.ci/run` gave them:
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Front end's bandwidth at outp/outn, la as load | >= 3 GHz | 3.79 | 3.76 | 3.36 | 4.14 | 3.87 |
+| Front end's peaking | <= 1.5 dB | 0.31 | 0.56 | 0.28 | 0.66 | 0.14 |
+| Front end's step overshoot | <= 15% | 11.5 | 13.7 | 11.2 | 14.6 | 9.7 |
+| Front end's step, second peak | <= 3% | 0.47 | 0.75 | 0.41 | 0.98 | 0.33 |
+| v(IN) second peak | <= 10% | 2.7 | 5.6 | 2.2 | 8.6 | 1.3 |
+| LA gain at 100 MHz | >= 32 dB | 42.4 | 45.8 | 40.2 | 49.2 | 37.9 |
+| LA bandwidth | >= 4 GHz | 4.33 | 4.66 | 4.13 | 4.87 | 3.71 |
+| LA input capacitance with its wire | <= 50 fF | 10.2 | 10.7 | 11.0 | 9.2 | 9.9 |
+| Limited output swing, 100 uA pp | >= 300 mV | 583 | 615 | 624 | 703 | 574 |
+| Eye at dp/dn, 100 uA pp | >= 250 mV | 558 | 594 | 584 | 651 | 562 |
+| Jitter, 100 uA pp | <= 20 ps | 12.8 | 15.0 | 21.0 | 10.3 | 10.2 |
+| Eye, 20 uA pp | >= 100 mV | 552 | 589 | 556 | 649 | 514 |
+| Jitter, 20 uA pp | <= 30 ps | 15.1 | 16.9 | 24.8 | 11.7 | 10.4 |
+| Jitter, 400 uA pp on its mean | <= 30 ps | 11.9 | 18.4 | 19.1 | 13.0 | 9.1 |
+| Offset loop phase margin, 0 / 200 uA | >= 60 deg | 88 / 88 | 84 / 84 | 89 / 89 | 80 / 80 | 88 / 88 |
+| Chain low cut-off, 0 / 200 uA | <= 1 MHz | 0.30 / 0.43 | 0.32 / 0.39 | 0.22 / 0.26 | 0.39 / 0.52 | 0.27 / 0.41 |
+| Burst eye 3 us after pd falls, 0 / 200 uA | >= 250 mV | 557 / 557 | 585 / 583 | 582 / 570 | 643 / 643 | 562 / 562 |
+| Chain current with pd high | <= 10 uA | 0.60 | 0.01 | 1.56 | 0.28 | 24.65 |
+la_power {'tt': 4.05921}
+lrx_jitter_8g {'ss_hot': 53.5687}
+
+The output offset over the 40 mismatch samples at tt is -10.1 to 12.2 mV (mean +- 3 sigma, at most +-30), the
+amplifier's power 4.06 mW at tt with `lrx_bias` (at most 4), and the whole chain draws 7.7 mW (`chain_mw` of the same run). The 20 and 100 uA
+eyes are alike because the amplifier limits both. The front end's step overshoot inside the chain is 14.6% at
+ff_cold against 15%, its thinnest row, where the locked `step` bench with 50 fF gives 13.7%.
+
+Four rows are not met and stand in `signoff/pending`: the amplifier's power at tt (4.06 mW against 4), its
+bandwidth at ff_hot, the jitter at ss_hot at 100 uA pp, and the chain's current with `pd` high at ff_hot, which is
+the leakage of the amplifier's tails at 85 C. Two ten-stage versions met power, jitter and the off
+current, one losing the offset loop's gain and the other the bandwidth at the slow corners
+(`doc/failures/la_corner_closure.rst`). The aim of 25 ps of jitter at 8 Gb/s is missed (53.6 ps at ss_hot,
+stretch row, run at ss_hot only). The planted fault `tests/faults/la_stage_load_slip.patch` draws the stages' loads
+a tenth as long; the row `la_gain` catches it at every corner. The detector (`los`) is not built yet.
 
 ## Tools
 
