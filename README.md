@@ -133,9 +133,11 @@ CPU), with a design-time search of two ngspice processes running beside it; in i
 signoff/hairo_lrx.toml` took 689 s for its rows and 13 s for its fault. One run of the `burst` bench (ss_hot,
 200 uA, extracted receiver) takes 86 s on one thread; of the limiting receiver's benches at ss_hot on one thread,
 `lrx_eye` takes 95 s, `lrx_burst` 91 s, `lrx_eye_8g` 70 s, `lrx_step` 25 s, `lrx_loop` 14 s, `lrx_ac` 9 s,
-`lrx_offset` 7 s a sample and `lrx_off` 6 s, and `lrx_power` 18 s at tt. Each configuration ends `SIGNOFF PASS`, and the lock check passes.
-The figures above and the datasheet's table come from `make check` in the working tree, whose values that run
-repeats.
+`lrx_offset` 7 s a sample and `lrx_off` 6 s, and `lrx_power` 18 s at tt. Every configuration but
+`signoff/hairo_lrx.toml` ends `SIGNOFF PASS`, and the lock check passes; `signoff/hairo_lrx.toml` ends `SIGNOFF OPEN`,
+its four missed rows being those of `signoff/pending`, so the limiting receiver is not signed off. The front end's
+figures above come from `signoff run signoff/hairo.toml` in the working tree, the limiting receiver's and the
+datasheet's table from the fresh-clone run, whose front-end values are the same.
 
 The full table of every row with its minimum, typical and maximum over the corners is in the datasheet,
 [`doc/datasheet.md`](doc/datasheet.md), which `make datasheet` writes from the `spec/values.csv` of the last
