@@ -302,6 +302,12 @@ or from the model or the schematic where the row says so. Each comes from the ru
      - CI rows ``lrx_burst_eye`` (a burst 3 us after ``pd`` falls, at 0 and 200 uA), ``la_loop_pm`` and
        ``lrx_flow`` at 0 and 200 uA, and ``lrx_offset`` over the 40 samples.
 
+Findings 28 and 30 of the review of the limiting receiver, and the detector's part of finding 29, concern the
+loss-of-signal detector, which is not built yet. They stay open with it in ``signoff/pending`` (row ``los``) and
+get their tests and runs when it is built. Of that review's lesser findings, the amplifier's tails leak with
+``pd`` high more than the chain's 10 uA allow at ff_hot (24.6 uA, open in ``signoff/pending``,
+``doc/failures/la_off_tail_leakage.rst``).
+
 Three lesser findings of the power-down review are handled as follows. Every bench drives ``pd`` from the corner's
 own ``vdd`` through 1 kOhm (``benches/off.sp``, ``benches/wake.sp``, ``benches/burst.sp``). Every power-down row has
 a lower bound of zero beside its limit, so a negative current or time fails, and a wake never reached counts as the
