@@ -106,12 +106,13 @@ design: $(VENV)/.done
 	$(PYTHON) design/record.py doc/runs/tia_step.txt $(foreach corner,$(CORNERS),design/tia_step.sp@$(corner))
 	$(PYTHON) design/record.py doc/runs/mos_sweep.txt design/mos_sweep.sp@tt design/mos_sweep.sp@ss_hot
 
-# each block's shortest bench at the crossings of the specification's ranges
+# each block's shortest bench at the crossings of the specification's ranges, the front end's and the limiting chain's
 crossings: $(VENV)/.done
 	@mkdir -p doc/runs
 	$(PYTHON) design/record.py doc/runs/crossings.txt $(foreach corner,$(CROSSINGS),\
 	    benches/op.sp@$(corner) benches/ac.sp@$(corner) benches/step.sp@$(corner) \
-	    benches/loop.sp@$(corner)@ipd_dc=0 benches/loop.sp@$(corner)@ipd_dc=200e-6)
+	    benches/loop.sp@$(corner)@ipd_dc=0 benches/loop.sp@$(corner)@ipd_dc=200e-6 \
+	    benches/lrx_ac.sp@$(corner) benches/lrx_off.sp@$(corner))
 
 # long records on the model at every corner, written to doc/runs/long_records.txt
 records: $(GDS) $(VENV)/.done

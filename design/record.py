@@ -9,8 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
-POSTS = {"ac": "hairo.ac", "noise": "hairo.noise", "eye": "hairo.eye", "loop": "hairo.loop",
-         "power": "hairo.power", "step": "hairo.step"}
+POSTS = {"ac": ["hairo.ac"], "noise": ["hairo.noise"], "eye": ["hairo.eye"], "loop": ["hairo.loop"],
+         "power": ["hairo.power"], "step": ["hairo.step"], "lrx_ac": ["hairo.ac", "hairo.admittance"]}
 
 
 def run(deck, corner, params, folder):
@@ -28,11 +28,13 @@ def run(deck, corner, params, folder):
     lines = (folder / "run.log").read_text().splitlines()
     name = Path(deck).stem
     if bench and name in POSTS:
-        post = subprocess.run([sys.executable, "-m", POSTS[name], str(folder)], cwd=ROOT, capture_output=True,
-                              text=True)
-        if post.returncode != 0:
-            return None, post.stderr.strip()
-        lines = post.stdout.splitlines()
+        lines = []
+        for module in POSTS[name]:
+            post = subprocess.run([sys.executable, "-m", module, str(folder)], cwd=ROOT, capture_output=True,
+                                  text=True)
+            if post.returncode != 0:
+                return None, post.stderr.strip()
+            lines += post.stdout.splitlines()
     figures = []
     for line in lines:
         match = FIGURE.match(line)

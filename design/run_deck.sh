@@ -1,7 +1,8 @@
 #!/bin/sh
 # run_deck.sh [--cells] [--param NAME=VALUE]... DECK CORNER FOLDER
-# Runs a plain ngspice deck at one corner of design/corners, outside signoff. With --cells, the receiver's leaf
-# cells are included after the title line (for the benches, whose cells signoff otherwise supplies); each
+# Runs a plain ngspice deck at one corner of design/corners, outside signoff. With --cells, the leaf cells of the
+# receiver and of the limiting chain are included after the title line (for the benches, whose cells signoff
+# otherwise supplies), all on their schematics; each
 # --param becomes a .param line, as signoff gives the benches' sweep parameters.
 set -eu
 cells=no
@@ -29,7 +30,7 @@ cp "$root/design/corners/$corner.inc" "$folder/corner.inc"
     head -n 1 "$root/$deck"
     if [ $cells = yes ]; then
         echo ".include corner.inc"
-        for cell in bias tia_core postamp obuf dcoc; do echo ".include cells/$cell.sp"; done
+        for cell in bias tia_core postamp obuf dcoc lrx_bias la la_offset; do echo ".include cells/$cell.sp"; done
     fi
     printf "%s" "$params"
     tail -n +2 "$root/$deck"

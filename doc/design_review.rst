@@ -301,6 +301,12 @@ or from the model or the schematic where the row says so. Each comes from the ru
        (``doc/failures/la_offset_hold_leakage.rst``, ``doc/failures/la_offset_hold_reference.rst``).
      - CI rows ``lrx_burst_eye`` (a burst 3 us after ``pd`` falls, at 0 and 200 uA), ``la_loop_pm`` and
        ``lrx_flow`` at 0 and 200 uA, and ``lrx_offset`` over the 40 samples.
+   * - 33
+     - At 1.08 V and 85 C the limiting amplifier misses ``la_bw`` (3.46 GHz, ss) and ``lrx_off_current``
+       (21.7 uA, ff).
+     - Medium
+     - None yet; both rows stay in ``signoff/pending``.
+     - ``make crossings`` with ``lrx_ac`` and ``lrx_off``, schematic (``doc/runs/crossings.txt``).
 
 Findings 28 and 30 of the review of the limiting receiver, and the detector's part of finding 29, concern the
 loss-of-signal detector, which is not built yet. They stay open with it in ``signoff/pending`` (row ``los``) and

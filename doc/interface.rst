@@ -186,8 +186,9 @@ tt. Main and dummy stages share every bias line, so a supply signal reaches both
 at the output. The core is drawn as its own mirror image, so the dummy's nets carry the wiring of the main stage's
 (see ``doc/failures/extracted_supply_rejection.rst``), and the drawn receiver stays within 2.4 dB of the schematic
 at its worst. The common-mode output follows the supply at 0.47 times (-6.6 dB) at 100 MHz. The project row
-``supply_rejection`` judges the worst figure at every corner (22.6 dB at ff_cold, at 3.6 GHz, at least 20 dB), and
-the datasheet plots the curve at the five corners.
+``supply_rejection`` judges the worst figure at every corner without mismatch (21.8 dB at ff_cold, at least 20 dB,
+``signoff run signoff/hairo.toml``, extracted receiver), and the datasheet plots the curve at the five corners.
+Mismatch between the main and dummy stages lowers the rejection, and some samples at ff_cold fall below 20 dB.
 
 .. list-table:: Differential supply rejection at tt, ``make supply-rejection`` (``doc/runs/supply_rejection.txt``)
    :header-rows: 1
@@ -295,8 +296,11 @@ Wake under light beyond the range
 
 With ``pd`` high the input clamps carry up to 1 mA of light with every node within the rails. After the falling edge
 under 1 mA, which lies beyond the cancellation loop's range, the clamps release once the sinks' bias is up, and M4,
-which carries only its bias, cannot take the light: the input rises above ``vdd`` until the loop's sink takes the
-light, and the output cannot settle. Once the light returns to 200 uA the receiver recovers.
+which carries only its bias, cannot take the light. A PMOS detector at each stage's input, its gate on the
+mirror's ``pg``, conducts as the input nears ``vdd`` and holds the clamp's gate up, so the clamp takes what M4 and
+the loop's sink do not: the input stays under ``vdd`` at every corner, by 56 mV at the least (ss_cold, schematic),
+and the output cannot settle while the light stays beyond the range. Once the light returns to 200 uA the receiver
+recovers.
 
 .. list-table:: Wake under 1 mA, light back to 200 uA from 3.4 us, ``make light-wake`` (``doc/runs/light_wake.txt``), schematic
    :header-rows: 1
@@ -306,24 +310,24 @@ light, and the output cannot settle. Once the light returns to 200 uA the receiv
      - Time above vdd (us)
      - Recovery from 3.4 us (us)
    * - tt
-     - 4.06
-     - 0.69
+     - 1.11
+     - 0
      - 1.49
    * - ss_cold
-     - 4.19
-     - 0.83
+     - 1.02
+     - 0
      - 1.47
    * - ss_hot
-     - 4.16
-     - 1.02
+     - 0.97
+     - 0
      - 2.26
    * - ff_cold
-     - 4.09
-     - 0.67
-     - 1.42
+     - 1.26
+     - 0
+     - 1.41
    * - ff_hot
-     - 3.91
-     - 0.60
+     - 1.18
+     - 0
      - 1.69
 
 Loads without a PMOS source

@@ -81,7 +81,7 @@ gave the figure.
 | Burst eye 2 us after the edge, 0 and 200 uA (project row) | >= 20 mV | 41.9 mV | ff_hot, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
 | Time to go off from the rising edge of pd (project row) | <= 1 us | 57 ns | ff_hot | extracted receiver | `signoff run signoff/hairo.toml` |
 | Input under vdd waking under 1 mA of light (project row) | >= 0 mV | 62 mV | ss_cold | extracted receiver | `signoff run signoff/hairo.toml` |
-| Supply rejection at v(outp, outn), 10 MHz to 5 GHz (project row) | >= 20 dB | 21.8 dB | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
+| Supply rejection at v(outp, outn), 10 MHz to 5 GHz, without mismatch (project row) | >= 20 dB | 21.8 dB | ff_cold | extracted receiver | `signoff run signoff/hairo.toml` |
 | -3 dB bandwidth at 200 uA of DC light (project row) | >= 3 GHz | 3.09 GHz | ss_hot | extracted receiver | `signoff run signoff/hairo.toml` |
 | Post-amplifier bandwidth in the receiver (project row) | >= 6 GHz | 7.49 GHz | ss_hot | extracted receiver | `signoff run signoff/hairo.toml` |
 | Sense filter pole over the loop crossover (project row) | >= 5 | 6.48 | ff_cold, 200 uA | extracted receiver | `signoff run signoff/hairo.toml` |
@@ -114,8 +114,8 @@ lowers. The bandwidth stretch row (4 GHz) is missed at ss_hot. Both stretch rows
 The core is drawn as its own mirror image, main and dummy halves interleaved, so that each net of the dummy carries
 its counterpart's wiring (IN 39.3 and INR 42.0 fF with the input detectors' columns, OUTA 12.7 and OUTR 12.9, Y 12.8
 and 12.7 fF in the extraction).
-The supply rejection of v(outp, outn), a project row at every corner, is 21.8 dB at its worst (ff_cold),
-where the first drawing of the core gave 4.4 dB.
+The supply rejection of v(outp, outn), a project row at every corner, is 21.8 dB at its worst (ff_cold)
+without mismatch, where the first drawing of the core gave 4.4 dB.
 
 The project's own rows are listed in `signoff/hairo.toml` and all met. Device headroom and booster current are
 judged in `signoff/hairo_op.toml` (`signoff run signoff/hairo_op.toml`): they probe devices inside the blocks,
@@ -371,9 +371,11 @@ ff_cold against 15%, its thinnest row, where the locked `step` bench with 50 fF 
 
 Four rows are not met and stand in `signoff/pending`: the amplifier's power at tt (4.06 mW against 4), its
 bandwidth at ff_hot, the jitter at ss_hot at 100 uA pp, and the chain's current with `pd` high at ff_hot, which is
-the leakage of the amplifier's tails at 85 C. Two ten-stage versions met power, jitter and the off
-current, one losing the offset loop's gain and the other the bandwidth at the slow corners
-(`doc/failures/la_corner_closure.rst`). The aim of 25 ps of jitter at 8 Gb/s is missed (53.6 ps at ss_hot,
+the leakage of the amplifier's tails at 85 C. The bandwidth and the current are also missed at 1.08 V and 85 C:
+3.46 GHz with ss devices and bcs passives and 3.74 GHz with ff devices and typical passives, and 21.7 uA with ff
+devices and typical passives (`make crossings`, `doc/runs/crossings.txt`, schematic). Two ten-stage versions met
+power, jitter and the off current, one losing the offset loop's gain and the other the bandwidth at the slow
+corners (`doc/failures/la_corner_closure.rst`). The aim of 25 ps of jitter at 8 Gb/s is missed (53.6 ps at ss_hot,
 stretch row, run at ss_hot only). The planted fault `tests/faults/la_stage_load_slip.patch` draws the stages' loads
 a tenth as long; the row `la_gain` catches it at every corner. The detector (`los`) is not built yet.
 
@@ -408,7 +410,7 @@ project needs and calls `make check`.
 | `make floorplan` | draws `doc/floorplan.png` and prints the blocks' outlines and the wires between them |
 | `make check` | the layout, the pytest cases, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make design` | design-time runs of the input stage, the loop's sign and the gm/Id and fT sweep of the MOS devices, written to `doc/runs` |
-| `make crossings` | the shortest benches at the four crossings of the supply, temperature and corner ranges, written to `doc/runs/crossings.txt` |
+| `make crossings` | the front end's shortest benches and the limiting receiver's `lrx_ac` and `lrx_off` at the four crossings of the supply, temperature and corner ranges, written to `doc/runs/crossings.txt` |
 | `make prbs` | writes the PRBS7 sources, `benches/prbs7.inc`, `benches/burst_prbs7.inc`, `design/prbs7_level.inc` and the limiting receiver's `benches/lrx_prbs7.inc`, `benches/lrx_prbs7_8g.inc` and `benches/lrx_burst_prbs7.inc` |
 | `make model` | fits and compares the model at tt |
 | `make records` | the long records on the model at every corner, written to `doc/runs/long_records.txt` |
