@@ -108,7 +108,7 @@ mismatch alone. Worst at names the point whose figure lies nearest its limit. A 
 | `offset` | Buffer output offset, differential, untrimmed, mean +- 3 sigma | tt, mean +- 3 sigma of 40 samples | -10 to 10 | -5.40 | not run | 4.81 | mV | tt, mean - 3 sigma | met | extracted receiver | `signoff run signoff/hairo.toml` |
 | `power` | Supply power, no light | tt | <= 5 | 3.62 | 3.62 | 3.62 | mW | tt | met | extracted receiver | `signoff run signoff/hairo.toml` |
 | `model_bw` | Model bandwidth against the transistors with the extracted core, magnitude of the error | all corners | <= 10 | 0.380 | 0.585 | 1.14 | % | ff_cold | met | model | `signoff run signoff/hairo.toml` |
-| `supply_rejection` | Worst rejection of a small signal on vdd at v(outp, outn) from 10 MHz to 5 GHz, no light | all corners | >= 20 | 21.8 | 29.4 | 31.7 | dB | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
+| `supply_rejection` | Worst rejection of a small signal on vdd at v(outp, outn) from 10 MHz to 5 GHz, no light, without mismatch | all corners | >= 20 | 21.8 | 29.4 | 31.7 | dB | ff_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
 | `off_current` | Supply current into vdd with pd high and no light, the reference not counted | all corners, ipd_dc = 0 | 0 to 5 | 0.000695 | 0.0749 | 3.64 | uA | ss_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
 | `off_light_current` | Supply current into vdd with pd high under 1 mA of DC light, the reference not counted | all corners, ipd_dc = 1m | 0 to 5 | 0.000687 | 0.0741 | 3.59 | uA | ss_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
 | `off_light_headroom` | Highest node of the receiver under vdd with pd high under 1 mA of DC light | all corners, ipd_dc = 1m | >= 0 | 8e-07 | 1.1e-05 | 6.74e-05 | mV | ss_cold | met | extracted receiver | `signoff run signoff/hairo.toml` |
@@ -133,7 +133,7 @@ mismatch alone. Worst at names the point whose figure lies nearest its limit. A 
 | `lrx_fe_bw` | -3 dB bandwidth of v(outp, outn) over the photodiode current, the limiting amplifier as the load | all corners | >= 3 | 3.36 | 3.79 | 4.14 | GHz | ss_hot | met | extracted front end, schematic chain bias, limiting amplifier, offset loop | `signoff run signoff/hairo_lrx.toml` |
 | `lrx_fe_peaking` | Peaking of v(outp, outn) above its 100 MHz value, the limiting amplifier as the load | all corners | 0 to 1.5 | 0.142 | 0.309 | 0.660 | dB | ff_hot | met | extracted front end, schematic chain bias, limiting amplifier, offset loop | `signoff run signoff/hairo_lrx.toml` |
 | `la_gain` | Gain v(dp, dn) / v(outp, outn) of the limiting amplifier at 100 MHz | all corners | >= 32 | 37.9 | 42.4 | 49.2 | dB | ff_hot | met | extracted front end, schematic chain bias, limiting amplifier, offset loop | `signoff run signoff/hairo_lrx.toml` |
-| `la_bw` | -3 dB bandwidth of v(dp, dn) / v(outp, outn) | all corners | >= 4 | 3.71 | 4.33 | 4.87 | GHz | ff_hot | open: 3.71 GHz at ff_hot against 4 GHz (row la_bw); attempts in doc/failures/la_corner_closure.rst (4.13 GHz at worst with ten stages, whose offset loop failed) | extracted front end, schematic chain bias, limiting amplifier, offset loop | `signoff run signoff/hairo_lrx.toml` |
+| `la_bw` | -3 dB bandwidth of v(dp, dn) / v(outp, outn) | all corners | >= 4 | 3.71 | 4.33 | 4.87 | GHz | ff_hot | open: 3.71 GHz at ff_hot against 4 GHz (row la_bw); also missed at 1.08 V and 85 C: 3.46 GHz with ss devices and bcs passives, 3.74 GHz with ff devices and typical passives (make crossings, doc/runs/crossings.txt, schematic); attempts in doc/failures/la_corner_closure.rst (4.13 GHz at worst with ten stages, whose offset loop failed) | extracted front end, schematic chain bias, limiting amplifier, offset loop | `signoff run signoff/hairo_lrx.toml` |
 | `la_cin` | Input capacitance of the limiting amplifier with its wire, Im(Y)/omega, largest of either side from 1 to 5 GHz under a differential drive | all corners | 0 to 50 | 9.24 | 10.2 | 11.0 | fF | ff_cold | met | extracted front end, schematic chain bias, limiting amplifier, offset loop | `signoff run signoff/hairo_lrx.toml` |
 | `lrx_step_out_overshoot` | Overshoot of v(outp, outn) inside the chain on a 10 uA, 30 ps photocurrent step | all corners | 0 to 15 | 9.67 | 11.5 | 14.6 | % | ff_cold | met | extracted front end, schematic chain bias, limiting amplifier, offset loop | `signoff run signoff/hairo_lrx.toml` |
 | `lrx_step_out_ringing` | Second peak of v(outp, outn) inside the chain past its final value on the same step | all corners | 0 to 3 | 0.329 | 0.471 | 0.984 | % | ff_hot | met | extracted front end, schematic chain bias, limiting amplifier, offset loop | `signoff run signoff/hairo_lrx.toml` |
@@ -153,7 +153,7 @@ mismatch alone. Worst at names the point whose figure lies nearest its limit. A 
 | `lrx_burst_eye` | Vertical eye at dp/dn of a 5 Gb/s PRBS7 burst of 100 uA pp that starts 3 us after pd falls | all corners, ipd_dc = 0 | >= 250 | 557 | 557 | 643 | mV | tt | met | extracted front end, schematic chain bias, limiting amplifier, offset loop | `signoff run signoff/hairo_lrx.toml` |
 | `lrx_burst_eye` | Vertical eye at dp/dn of a 5 Gb/s PRBS7 burst of 100 uA pp that starts 3 us after pd falls | all corners, ipd_dc = 200u | >= 250 | 557 | 557 | 643 | mV | tt | met | extracted front end, schematic chain bias, limiting amplifier, offset loop | `signoff run signoff/hairo_lrx.toml` |
 | `la_power` | Supply power of the limiting amplifier and the chain's bias, no light | tt | 0 to 4 | 4.06 | 4.06 | 4.06 | mW | tt | open: 4.06 mW at tt against 4 mW (row la_power of signoff/hairo_lrx.toml); three recorded attempts in doc/failures/la_corner_closure.rst, the one that met it (3.76 mW, ten stages) lost the offset loop's gain | extracted front end, schematic chain bias, limiting amplifier, offset loop | `signoff run signoff/hairo_lrx.toml` |
-| `lrx_off_current` | Supply current of the chain into vdd with pd high and no light, the reference not counted | all corners | 0 to 10 | 0.00605 | 0.602 | 24.6 | uA | ff_hot | open: 24.6 uA at ff_hot with pd high against 10 uA (row lrx_off_current), the leakage of la's tails at 85 C once the divider is switched off; attempts in doc/failures/la_corner_closure.rst (4.9 uA with ten stages of 0.13 um tails, whose offset loop failed) | extracted front end, schematic chain bias, limiting amplifier, offset loop | `signoff run signoff/hairo_lrx.toml` |
+| `lrx_off_current` | Supply current of the chain into vdd with pd high and no light, the reference not counted | all corners | 0 to 10 | 0.00605 | 0.602 | 24.6 | uA | ff_hot | open: 24.6 uA at ff_hot with pd high against 10 uA (row lrx_off_current), the leakage of la's tails at 85 C once the divider is switched off; also missed at 1.08 V and 85 C: 21.7 uA with ff devices and typical passives (make crossings, doc/runs/crossings.txt, schematic); attempts in doc/failures/la_corner_closure.rst (4.9 uA with ten stages of 0.13 um tails, whose offset loop failed) | extracted front end, schematic chain bias, limiting amplifier, offset loop | `signoff run signoff/hairo_lrx.toml` |
 | `m2_saturated` | V_DS - V_dsat of the level shifter M2, which a supply-referred V(IN) would squeeze at 1.32 V | all corners | >= 50 | 157 | 225 | 278 | mV | ff_hot | met | schematic | `signoff run signoff/hairo_op.toml` |
 | `m4_saturated` | V_DS - V_dsat of the input sink M4 | all corners | >= 0 | 34.9 | 180 | 324 | mV | ss_cold | met | schematic | `signoff run signoff/hairo_op.toml` |
 | `booster_current` | Booster current I(M3), budgeted at 150 uA, which a VB2 fighting the booster would raise | all corners | <= 250 | 137 | 170 | 212 | uA | ff_hot | met | schematic | `signoff run signoff/hairo_op.toml` |
@@ -236,7 +236,8 @@ reaches the supply.
 
 The dummy stage is drawn as the main stage's mirror image, so its nets carry the same wiring and a supply signal
 reaches both sides alike: the drawn receiver's rejection at tt is within 2.4 dB of the schematic's (32.0 dB worst).
-Over the corners it is worst at ff_cold, 22.6 dB at 3.6 GHz (row `supply_rejection`, at least 20 dB).
+Over the corners, without mismatch, it is worst at ff_cold, 21.8 dB (row `supply_rejection`, at least 20 dB).
+Mismatch between the main and dummy stages lowers the rejection, and some samples at ff_cold fall below 20 dB.
 
 ## Long records
 
