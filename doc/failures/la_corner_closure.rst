@@ -26,5 +26,15 @@ configuration with the front end extracted and the amplifier on its schematic.
    ss_hot and 5.0 uA off at ff_hot, but the bandwidth fell to 3.15 GHz at ss_hot and 3.96 GHz at ss_cold. It is
    not kept either, because it misses the bandwidth by more than the first version.
 
+At the crossings (``make crossings``, ``doc/runs/crossings.txt``, the whole chain on its schematic) the first
+version also misses two rows at 1.08 V and 85 C: ``la_bw`` is 3.46 GHz with ss devices and bcs passives and
+3.74 GHz with ff devices and typical passives, and ``lrx_off_current`` 21.7 uA with ff devices. Every run of
+``la_bw`` at 85 C, at a corner (``signoff run signoff/hairo_lrx.toml``, front end extracted) or a crossing, gives
+3.46 to 4.13 GHz and every run at -20 or 27 C 4.33 GHz or more; at 85 C and 1.08 V with ss devices the bcs
+passives give 3.46 GHz where the wcs passives of ss_hot give 4.13, with the gain at 33.7 against 40.2 dB. Cause, as these figures show it and not isolated by a run of its own: the
+stages' gain-bandwidth falls at 85 C, and the low-resistance passives lower each stage's gain and with it what the
+active-feedback pairs and the cross-coupled capacitors add to the bandwidth. The current with ``pd`` high is the
+tails' leakage of ``doc/failures/la_off_tail_leakage.rst``. No fix is in the amplifier as built.
+
 The four rows stay open in ``signoff/pending`` with these figures. Closing them needs the fourth version's stages
 with the bandwidth of the first at the slow corners, or series switches under the first version's tails.

@@ -115,7 +115,8 @@ The core is drawn as its own mirror image, main and dummy halves interleaved, so
 its counterpart's wiring (IN 39.3 and INR 42.0 fF with the input detectors' columns, OUTA 12.7 and OUTR 12.9, Y 12.8
 and 12.7 fF in the extraction).
 The supply rejection of v(outp, outn), a project row at every corner, is 21.8 dB at its worst (ff_cold)
-without mismatch, where the first drawing of the core gave 4.4 dB.
+without mismatch (`signoff run signoff/hairo.toml`, extracted receiver), where the first drawing of the core gave
+4.4 dB.
 
 The project's own rows are listed in `signoff/hairo.toml` and all met. Device headroom and booster current are
 judged in `signoff/hairo_op.toml` (`signoff run signoff/hairo_op.toml`): they probe devices inside the blocks,

@@ -140,7 +140,8 @@ reaches the supply.
 
 The dummy stage is drawn as the main stage's mirror image, so its nets carry the same wiring and a supply signal
 reaches both sides alike: the drawn receiver's rejection at tt is within 2.4 dB of the schematic's (32.0 dB worst).
-Over the corners, without mismatch, it is worst at ff_cold, 21.8 dB (row `supply_rejection`, at least 20 dB).
+Over the corners, without mismatch, it is worst at ff_cold, 21.8 dB (row `supply_rejection`, at least 20 dB,
+`signoff run signoff/hairo.toml`, extracted receiver).
 Mismatch between the main and dummy stages lowers the rejection, and some samples at ff_cold fall below 20 dB.
 
 ## Long records

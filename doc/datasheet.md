@@ -172,7 +172,7 @@ Other open items, from `signoff/pending`:
 | `noise_stretch` | stretch row, printed and not gating: 1.66 uA rms at ff_hot with every block drawn against 1.5 uA, lost to the post-amplifier's degeneration (1.42 uA before it) |
 | `off_current_aim` | aim, not gating: 1 uA off; ff_hot gives 3.64 uA (row off_current, limit 5 uA, met), mostly the leakage of the post-amplifier's tail devices at 85 C |
 | `wake_aim` | aim, not gating: 1 us; ss_hot under 200 uA gives 1.70 us (row wake, limit 2 us, met), set by the cancellation loop's settling |
-| `los` | loss-of-signal detector, a cell of the specification's later work not yet built: hairo_lrx has no port los yet and the chain's configuration has no detector row |
+| `los` | loss-of-signal detector, a cell of the specification's later work not yet built: hairo_lrx has no port los yet and the chain's configuration has no detector row; findings 28 and 30 of the limiting receiver's review and the detector's part of 29 wait on it (doc/design_review.rst) |
 | `la_layout` | la, la_offset and lrx_bias are not drawn yet; signoff/hairo_lrx.toml simulates them from their schematics, with the front end extracted |
 | `lrx_jitter_8g` | aim, not gating: 25 ps pp at 8 Gb/s; 53.6 ps at ss_hot (stretch row lrx_jitter_8g) |
 
@@ -236,7 +236,8 @@ reaches the supply.
 
 The dummy stage is drawn as the main stage's mirror image, so its nets carry the same wiring and a supply signal
 reaches both sides alike: the drawn receiver's rejection at tt is within 2.4 dB of the schematic's (32.0 dB worst).
-Over the corners, without mismatch, it is worst at ff_cold, 21.8 dB (row `supply_rejection`, at least 20 dB).
+Over the corners, without mismatch, it is worst at ff_cold, 21.8 dB (row `supply_rejection`, at least 20 dB,
+`signoff run signoff/hairo.toml`, extracted receiver).
 Mismatch between the main and dummy stages lowers the rejection, and some samples at ff_cold fall below 20 dB.
 
 ## Long records
