@@ -129,15 +129,15 @@ against the run's own final value, so a receiver that starts in a wrong state fa
 (100 fF and 20 Ohm) has no junction of its own: with light and no supply the input node rises above the supply
 until the sinks turn on during the ramp, where a real photodiode would clamp it at its forward voltage.
 
-The whole of `.ci/run` on a fresh clone, with an empty HOME, took 22 min 7 s of wall time on 8 cores (151 min of
-CPU), with no other simulation running beside it; in it `signoff run signoff/hairo_lrx.toml` took 516 s for its
-rows and 12 s for its fault. One run of the `burst` bench (ss_hot, 200 uA, extracted receiver) takes 86 s on one
-thread; of the limiting receiver's benches at ss_hot on one thread,
-`lrx_eye` takes 95 s, `lrx_burst` 91 s, `lrx_eye_8g` 70 s, `lrx_step` 25 s, `lrx_loop` 14 s, `lrx_ac` 9 s,
-`lrx_offset` 7 s a sample and `lrx_off` 6 s, and `lrx_power` 18 s at tt. Every configuration but
-`signoff/hairo_lrx.toml` ends `SIGNOFF PASS`, and `signoff lock` passes in the working tree (the fresh clone has no
-lock beside it, so its runs mark the lock check not applicable); `signoff/hairo_lrx.toml` ends `SIGNOFF OPEN`,
-its four missed rows being those of `signoff/pending`, so the limiting receiver is not signed off. The front end's
+The whole of `.ci/run` on a fresh clone, with an empty HOME, took 21 min 28 s of wall time on 8 cores (149 min of
+CPU), with no other simulation running beside it; in it `signoff run signoff/hairo_lrx.toml` took 510 s for its
+rows and 9 s for its fault. `make crossings`, outside CI, takes 11 s with four runs at a time, `lrx_ac` and
+`lrx_off` among them. One run of the `burst` bench (ss_hot, 200 uA, extracted receiver) takes 86 s on one
+thread; of the limiting receiver's benches at ss_hot on one thread, `lrx_eye` takes 95 s, `lrx_burst` 91 s,
+`lrx_eye_8g` 70 s, `lrx_step` 25 s, `lrx_loop` 14 s, `lrx_ac` 9 s, `lrx_offset` 7 s a sample and `lrx_off` 6 s, and
+`lrx_power` 18 s at tt. Every configuration but `signoff/hairo_lrx.toml` ends `SIGNOFF PASS`, and every
+configuration's lock check passes; `signoff/hairo_lrx.toml` ends `SIGNOFF OPEN`, its four missed rows being those
+of `signoff/pending`, so the limiting receiver is not signed off. The front end's
 figures above come from `signoff run signoff/hairo.toml` in the working tree, the limiting receiver's and the
 datasheet's table from the fresh-clone run, whose front-end values are the same.
 
